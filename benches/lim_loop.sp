@@ -1,0 +1,173 @@
+* lim_loop: limiter loop phase margin over rail capacitance and shunt current
+* ==========================================================================
+* lim_loop.sp  limiter loop gain by Tian's method
+* ==========================================================================
+
+.include ../cells/ref_beta.spice
+.include ../cells/limiter.spice
+
+* --------------------------------------------------------------------------
+* Divider stand-in, t_lim at 10/34 of the rail, 31 MOhm of res_xhigh_po
+* --------------------------------------------------------------------------
+
+* Three equal upper pieces and one lower piece of the same sheet and field,
+* so the ratio holds at every corner.
+.subckt tapstring top tap bot
+xupper1  top    upper1  bot  sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xupper2  upper1 upper2  bot  sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xupper3  upper2 tap     bot  sky130_fd_pr__res_xhigh_po w=0.35 l=1000
+xlower   tap    bot     bot  sky130_fd_pr__res_xhigh_po w=0.35 l=1250
+cwire_tap tap   bot     5f
+.ends tapstring
+
+* --------------------------------------------------------------------------
+* Rail: rectifier Norton equivalent, 10 kOhm, and the storage capacitor
+* --------------------------------------------------------------------------
+
+* Tian's two injections need two runs. Two identical copies, one per
+* injection, give both in one AC analysis.
+.param inorton=260u crail=5p
+
+* voltage-injection copy
+inortv   0       railv   {inorton}
+rnortv   railv   0       10k
+crailv   railv   0       {crail}
+vlimv    railv   vddv    0
+xrefv    railv   0       vrefv nbiasv okv   ref_beta
+xdutv    vddv    0       vrefv taplv nbiasv okv limiter
+xdivv    railv   tapdv   0     tapstring
+vinj     tapdv   taplv   dc 0 ac 1
+
+* current-injection copy
+inorti   0       raili   {inorton}
+rnorti   raili   0       10k
+craili   raili   0       {crail}
+vlimi    raili   vddi    0
+xrefi    raili   0       vrefi nbiasi oki   ref_beta
+xduti    vddi    0       vrefi tapli nbiasi oki limiter
+xdivi    raili   tapdi   0     tapstring
+vprobe   tapdi   tapli   dc 0
+iinj     0       tapli   dc 0 ac 1
+
+.nodeset v(railv)=1.65 v(raili)=1.65 v(tapdv)=0.485 v(tapdi)=0.485
+
+.control
+save v(tapdv) v(taplv) v(railv) i(vprobe) i(vlimv)
+
+* ------------------------------------------------------------------------
+* Quiescent current, rail held at 1.2 V and 1.6 V by a stiff Norton source
+* ------------------------------------------------------------------------
+alter rnortv = 1
+alter inortv = 1.2
+op
+setplot const
+let limiter_iq_na = 1e9*op1.i(vlimv)
+destroy all
+alter inortv = 1.6
+op
+setplot const
+let limiter_i1v6_na = 1e9*op1.i(vlimv)
+destroy all
+alter rnortv = 10k
+
+* ------------------------------------------------------------------------
+* Onset rail, from a run with 100 uA in the shunt
+* ------------------------------------------------------------------------
+alter inortv = 260u
+alter inorti = 260u
+op
+setplot const
+let vonset = op1.v(railv)
+destroy all
+
+* ------------------------------------------------------------------------
+* Grid: shunt current 1 uA to 1 mA and rail capacitance 5 pF to 1 uF,
+* three points a decade each
+* ------------------------------------------------------------------------
+let pm_deg = 1000
+let pm_crail_pf = 0
+let pm_ishunt_ua = 0
+let pm_fc_hz = 0
+let pm_points = 0
+let ishunt_min_ua = 1e6
+let ishunt_max_ua = 0
+let k = 0
+while k < 10
+  let itarget = 1e-6*10^(k/3)
+
+  * Norton current for the target, corrected from the limiter current drawn
+  let inew = vonset/10k + 60n + itarget
+  let pass = 0
+  while pass < 2
+    alter inortv = inew
+    alter inorti = inew
+    op
+    setplot const
+    let inew = inew + itarget - op1.i(vlimv)
+    let ishunt = op1.i(vlimv)
+    destroy all
+    let pass = pass + 1
+  end
+  if 1e6*ishunt < ishunt_min_ua
+    let ishunt_min_ua = 1e6*ishunt
+  end
+  if 1e6*ishunt > ishunt_max_ua
+    let ishunt_max_ua = 1e6*ishunt
+  end
+
+  let m = 0
+  while m < 17
+    let cnow = 5e-12*10^(m/3)
+    if m = 16
+      let cnow = 1e-6
+    end
+    alter crailv = cnow
+    alter craili = cnow
+    ac dec 6 0.1 1g
+
+    * Tian: voltage ratio, current ratio, then the loop gain
+    let tvolt = -v(tapdv)/v(taplv)
+    let tcurr = -i(vprobe)/(i(vprobe)+1)
+    let tloop = (tvolt*tcurr - 1)/(tvolt + tcurr + 2)
+    let tmag = mag(tloop)
+    let tphase = cph(tloop)*180/pi
+    let freq = real(frequency)
+
+    * worst margin over every unity crossing of this run
+    let pmrun = 1000
+    let fcrun = 0
+    let q = 0
+    while q < length(tmag)-1
+      if (tmag[q]-1)*(tmag[q+1]-1) < 0
+        let x = log10(tmag[q])/(log10(tmag[q])-log10(tmag[q+1]))
+        let pmcross = 180 + tphase[q] + x*(tphase[q+1]-tphase[q])
+        if pmcross < pmrun
+          let pmrun = pmcross
+          let fcrun = freq[q]*(freq[q+1]/freq[q])^x
+        end
+      end
+      let q = q + 1
+    end
+
+    setplot const
+    if ac1.pmrun < 1000
+      let pm_points = pm_points + 1
+    end
+    if ac1.pmrun < pm_deg
+      let pm_deg = ac1.pmrun
+      let pm_crail_pf = cnow*1e12
+      let pm_ishunt_ua = ishunt*1e6
+      let pm_fc_hz = ac1.fcrun
+    end
+    destroy all
+    let m = m + 1
+  end
+  let k = k + 1
+end
+
+let vrail_onset_v = vonset
+print limiter_iq_na limiter_i1v6_na vrail_onset_v
+print ishunt_min_ua ishunt_max_ua
+print pm_deg pm_crail_pf pm_ishunt_ua pm_fc_hz pm_points
+.endc
+.end

@@ -1,0 +1,52 @@
+* main: whole chain from standby, RF on at -10 dBm, until the switched rail passes 1.1 V
+
+.include ../cells/sagharvest.spice
+
+* --------------------------------------------------------------------------
+* Conditions
+* --------------------------------------------------------------------------
+.param pdbm  = -10
+.param irr   = 1
+.param ton   = 10n
+
+.include rfsource.inc
+.include lmatch.inc
+.include light.inc
+
+* --------------------------------------------------------------------------
+* Front end, storage and microcontroller load
+* --------------------------------------------------------------------------
+xdut    rfp rfn vrail vsw pg 0 v1 v2 v3 nb1 nb2 nb3 nb4 pb1 pb2 pb3 pb4   sagharvest
+cstore  vrail 0 10p
+rstore  vrail 0 1meg
+cmcu    vsw   0 1p
+rmcu    vsw   0 1meg
+
+* standby: light on, no RF, every photocell at its open-circuit voltage
+.nodeset v(nb1)=0.2 v(nb2)=0.2 v(nb3)=0.2 v(nb4)=0.2
+.nodeset v(pb1)=-0.15 v(pb2)=-0.15 v(pb3)=-0.15 v(pb4)=-0.15
+
+.csparam period = {period}
+.csparam ton    = {ton}
+
+.control
+set noaskquit
+save vrail vsw pg xdut.ref_ok xdut.vref
+let tstep = period/64
+let tstop = ton + 22u
+
+* The run stops at its event, the switched rail at 1.1 V, or at 22 us.
+stop when v(vsw) > 1.12
+tran $&tstep $&tstop 0 $&tstep
+let rail_half = v(vrail)/2
+meas tran t_switch  when v(vsw)=1.1 rise=1
+meas tran t_refok   when v(xdut.ref_ok)=rail_half rise=1
+meas tran t_power   when v(pg)=rail_half rise=1
+meas tran t_rail    when v(vrail)=1.1 rise=1
+meas tran vrail_peak_v max v(vrail)
+let t_on_us     = (t_switch - ton)*1e6
+let t_ref_ok_us = (t_refok - ton)*1e6
+let t_pg_us     = (t_power - ton)*1e6
+let t_rail_us   = (t_rail - ton)*1e6
+print t_on_us t_rail_us t_ref_ok_us t_pg_us vrail_peak_v
+.endc

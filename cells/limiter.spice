@@ -1,0 +1,126 @@
+* ==========================================================================
+* limiter.spice  reference-gated shunt limiter with coarse clamp
+* ==========================================================================
+
+.subckt limiter vdd vss vref tap nbias ref_ok
+
+* --------------------------------------------------------------------------
+* ref_ok inverse
+* --------------------------------------------------------------------------
+
+xinvp    okb   ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xinvn    okb   ref_ok vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* --------------------------------------------------------------------------
+* Tail bias
+* --------------------------------------------------------------------------
+
+* unit sink, one I_unit
+xbias    nb1   nbias  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* gate of the bias branch, open while ref_ok is low
+xbsw     pb    ref_ok nb1   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* PMOS mirror 1:1, long for output resistance
+xpdio    pb    pb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtail    tail  pb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* mirror held off while ref_ok is low
+xpoff    pb    ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* --------------------------------------------------------------------------
+* OTA
+* --------------------------------------------------------------------------
+
+* Each input device has a wide twin on the same gate and source that takes
+* all but about 1 % of its side's current away from the load. This sets the
+* OTA's transconductance to about 1 nS at a full I_unit tail, so that the
+* zero of the 10 pF lead sits below the loop crossover with 1 uF on the rail.
+xin1     n3    tap    tail  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xdump1   dmp   tap    tail  vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+xin2     gate  vref   tail  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xdump2   dref  vref   tail  vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+
+* load mirror, long for gain at 50 pA
+xload1   n3    n3     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xload2   gate  n3     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* --------------------------------------------------------------------------
+* Anti-windup
+* --------------------------------------------------------------------------
+
+* The tap-side twin current is compared with twice the vref-side one. Once
+* the rail is about 80 mV below the limit, dmp rises and the shunt gate is
+* pulled down hard, so the lead capacitor cannot lift it while the rail climbs.
+xdrd     dref  dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdrm1    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdrm2    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xawu     gate  dmp    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* --------------------------------------------------------------------------
+* Shunt
+* --------------------------------------------------------------------------
+
+* 1 mA at a gate near 1 V at ss, leakage 40 pA at tt
+xshunt   vdd   gate   vss   vss  sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58
+
+* --------------------------------------------------------------------------
+* Lead network
+* --------------------------------------------------------------------------
+
+* 10 pF from the rail to the shunt gate gives the proportional path of the
+* loop. Its rail plate is switched in only once ref_ok is high, and before that
+* the keeper pulls the plate toward the rail, so the capacitor does not load
+* the rising rail. The keeper cannot follow a gate moved by the clamp, so a
+* switch-over while the clamp conducts kicks the gate up.
+xlsw     top   okb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xlkeep   top   vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xclead   top   lead   sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+xrlead   lead  gate   vss   sky130_fd_pr__res_high_po w=0.35 l=5
+
+* --------------------------------------------------------------------------
+* Coarse clamp
+* --------------------------------------------------------------------------
+
+* gate hold while ref_ok is low, weak against the clamp pull-up
+xhold    gate  okb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* level detector, powered only while ref_ok is low
+xcsw     s0    ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xcs1     s1    s1     s0    s0   sky130_fd_pr__pfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
+xcs2     s1    s1     det   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
+xrdet    det   vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=1350
+
+* speed-up, 20 fF against the 10 MOhm sink
+xcdet    s0    det    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* trip stage
+xtrip    trip  det    vss   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.15 ad=9.28  as=9.28  pd=64.58 ps=64.58
+xtload   trip  vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Gate pull-up, three in series. The top device is off while ref_ok is high
+* and long, so that at ff and 70 C the stack leaks less than the OTA's
+* 50 pA output. The two fast devices keep the trip node light.
+xpen     pen   ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpsw     pmid  trip   pen   vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xpull    gate  trip   pmid  vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* --------------------------------------------------------------------------
+* Estimated wire loads
+* --------------------------------------------------------------------------
+
+* top includes the MIM bottom plate, about 0.04 fF/um2
+cwire_gate  gate  vss  10f
+cwire_top   top   vss  200f
+cwire_tail  tail  vss  3f
+cwire_n3    n3    vss  2f
+cwire_dmp   dmp   vss  2f
+cwire_okb   okb   vss  3f
+cwire_det   det   vss  3f
+cwire_trip  trip  vss  3f
+cwire_pb    pb    vss  2f
+cwire_s0    s0    vss  3f
+cwire_pen   pen   vss  5f
+cwire_lead  lead  vss  2f
+
+.ends limiter

@@ -1,0 +1,34 @@
+* ==========================================================================
+* pv_bias.spice  photocell gate-bias cells, NMOS and PMOS gates
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* NMOS-gate cell: p+/nwell photocell, bias sits V_PV above ref
+* --------------------------------------------------------------------------
+.subckt pv_bias_n ref bias well
+
+* photocell, 7 x 7 um
+* rs_int=0 because the kit's sub-nano-ohm series resistance makes the matrix singular
+xpv    bias ref      sky130_fd_pr__diode_pd2nw_05v5 area=49 perim=28 rs_int=0
+
+* hold capacitor, 0.6 pF = 12 x the two gate nodes it feeds (2 x 50 fF)
+xhold  bias ref      sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+
+.ends pv_bias_n
+
+* --------------------------------------------------------------------------
+* PMOS-gate cell: n+/pwell photocell in a deep-nwell pocket, bias sits V_PV below ref
+* --------------------------------------------------------------------------
+.subckt pv_bias_p ref bias well
+
+* photocell, 7 x 7 um
+xpv    ref bias      sky130_fd_pr__diode_pw2nd_05v5 area=49 perim=28 rs_int=0
+
+* pwell pocket to deep nwell, 9 x 9 um, as its junction capacitance
+* The kit's pw2dn diode model cuts the transient step six-fold, so only its 8 fF stands here.
+cpocket ref well     8f
+
+* hold capacitor
+xhold  bias ref      sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+
+.ends pv_bias_p

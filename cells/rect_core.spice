@@ -1,0 +1,50 @@
+* ==========================================================================
+* rect_core.spice  four-stage PV-biased rectifier core
+* ==========================================================================
+
+.subckt rect_core rfp rfn vss vrail v1 v2 v3 nb1 nb2 nb3 nb4 pb1 pb2 pb3 pb4
+
+* --------------------------------------------------------------------------
+* Stages
+* --------------------------------------------------------------------------
+xs1  rfp rfn vss v1    nb1 pb1 vss   rect_stage
+xs2  rfp rfn v1  v2    nb2 pb2 vss   rect_stage
+xs3  rfp rfn v2  v3    nb3 pb3 vss   rect_stage
+xs4  rfp rfn v3  vrail nb4 pb4 vss   rect_stage
+
+* --------------------------------------------------------------------------
+* Photocells, SVC+PV references
+* --------------------------------------------------------------------------
+* NMOS gates ride V_PV above the stage output
+xpn1  v1    nb1 vss    pv_bias_n
+xpn2  v2    nb2 vss    pv_bias_n
+xpn3  v3    nb3 vss    pv_bias_n
+xpn4  vrail nb4 vss    pv_bias_n
+
+* PMOS gates ride V_PV below the stage input
+xpp1  vss   pb1 vrail  pv_bias_p
+xpp2  v1    pb2 vrail  pv_bias_p
+xpp3  v2    pb3 vrail  pv_bias_p
+xpp4  v3    pb4 vrail  pv_bias_p
+
+* deep-nwell pockets of the PMOS-gate cells to substrate
+xdnw  vss vrail        sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
+
+* --------------------------------------------------------------------------
+* Smoothing
+* --------------------------------------------------------------------------
+xcs1   v1    vss   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcs2   v2    vss   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcs3   v3    vss   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcsr   vrail vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* --------------------------------------------------------------------------
+* Estimated wire loads
+* --------------------------------------------------------------------------
+cwire_rfp   rfp   vss  10f
+cwire_rfn   rfn   vss  10f
+cwire_v1    v1    vss  5f
+cwire_v2    v2    vss  5f
+cwire_v3    v3    vss  5f
+cwire_vrail vrail vss  10f
+.ends rect_core

@@ -1,0 +1,169 @@
+* ==========================================================================
+* ref_beta.spice  self-biased beta-multiplier reference with start-up
+* ==========================================================================
+
+.subckt ref_beta vdd vss vref nbias ref_ok
+
+* --------------------------------------------------------------------------
+* PMOS mirror, 16 um2 units
+* --------------------------------------------------------------------------
+
+* The mirror gates load gp, and gp settles on C/gm at the nominal
+* current. Units of 16 um2 keep that near 4 us, at the cost of matching.
+* core pair
+xmp_left    n1     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_right   gp     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vref injection, twice the unit current
+xmp_ref1    vref   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_ref2    vref   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* half current to the CTAT diode of the vref network
+xmp_diode   dvgs   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* unit current to the nbias diode
+xmp_bias    nbias  gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* half current to the ref_ok detector
+xmp_sense   sense  gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --------------------------------------------------------------------------
+* NMOS pair, ratio 8, 5 um2 units
+* --------------------------------------------------------------------------
+
+xmn_left    n1     n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xmn_right1  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_right2  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_right3  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_right4  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_right5  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_right6  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_right7  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_right8  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --------------------------------------------------------------------------
+* Reference resistor and vref summing network (res_high_po, one type)
+* --------------------------------------------------------------------------
+
+* Every resistor is a chain of 850 um units. The units match the
+* ratios and spread the body capacitance along the chain, where a single
+* long device puts half of it on vref.
+
+* degeneration, 8 units, sets 10 nA from about 70 mV
+xr_core01     src        core_01    vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_core02     core_01    core_02    vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_core03     core_02    core_03    vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_core04     core_03    core_04    vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_core05     core_04    core_05    vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_core06     core_05    core_06    vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_core07     core_06    core_07    vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_core08     core_07    vss        vss    sky130_fd_pr__res_high_po w=0.35 l=850
+
+* vref sums a share of the CTAT diode voltage and the PTAT injection
+* upper leg, 9 units
+xr_top01      vref       top_01     vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_top02      top_01     top_02     vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_top03      top_02     top_03     vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_top04      top_03     top_04     vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_top05      top_04     top_05     vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_top06      top_05     top_06     vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_top07      top_06     top_07     vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_top08      top_07     top_08     vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_top09      top_08     dvgs       vss    sky130_fd_pr__res_high_po w=0.35 l=850
+
+* lower leg, 30 units
+xr_bottom01   vref       bottom_01  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom02   bottom_01  bottom_02  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom03   bottom_02  bottom_03  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom04   bottom_03  bottom_04  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom05   bottom_04  bottom_05  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom06   bottom_05  bottom_06  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom07   bottom_06  bottom_07  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom08   bottom_07  bottom_08  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom09   bottom_08  bottom_09  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom10   bottom_09  bottom_10  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom11   bottom_10  bottom_11  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom12   bottom_11  bottom_12  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom13   bottom_12  bottom_13  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom14   bottom_13  bottom_14  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom15   bottom_14  bottom_15  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom16   bottom_15  bottom_16  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom17   bottom_16  bottom_17  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom18   bottom_17  bottom_18  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom19   bottom_18  bottom_19  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom20   bottom_19  bottom_20  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom21   bottom_20  bottom_21  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom22   bottom_21  bottom_22  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom23   bottom_22  bottom_23  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom24   bottom_23  bottom_24  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom25   bottom_24  bottom_25  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom26   bottom_25  bottom_26  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom27   bottom_26  bottom_27  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom28   bottom_27  bottom_28  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom29   bottom_28  bottom_29  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom30   bottom_29  vss        vss    sky130_fd_pr__res_high_po w=0.35 l=850
+
+* CTAT diode, kept off the core so that no third operating point exists
+xmn_diode   dvgs   dvgs   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --------------------------------------------------------------------------
+* Bias output
+* --------------------------------------------------------------------------
+
+xmn_bias    nbias  nbias  vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --------------------------------------------------------------------------
+* Start-up
+* --------------------------------------------------------------------------
+
+* The kick node is held high by PMOS leakage alone, so no state with the
+* core off is stable at DC. The core's own NMOS copies pull it down once
+* current flows, which shuts the injector off without a static path.
+xmp_leak    kick   vdd    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 128 fF couples a rail step onto kick over its injector gate load
+xck         vdd    kick          sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* four copies end the injection before gp is pulled far below its final value
+xmn_kill1   kick   n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_kill2   kick   n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_kill3   kick   n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_kill4   kick   n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* injector on the PMOS gate, long low-threshold device so that the
+* 0.8 V rail still starts the core and the 1.9 V rail overdrives it less
+xmn_inject  gp     kick   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --------------------------------------------------------------------------
+* ref_ok detector
+* --------------------------------------------------------------------------
+
+* four unit devices on vref sink the half current once vref is near nominal,
+* with margin for the unit device's higher gate voltage at ss and 0 C
+xmn_sense1  sense  vref   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sense2  sense  vref   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sense3  sense  vref   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sense4  sense  vref   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NOR of sense and kick. Below the core's headroom kick sits near the rail
+* and sense well below it, so a wide low-threshold NMOS on kick and narrow
+* standard PMOS keep ref_ok low from 0 V.
+xmp_nor1    nor    sense  vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_nor2    ref_ok kick   nor    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_nor1    ref_ok sense  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_nor2    ref_ok kick   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --------------------------------------------------------------------------
+* Wire loads
+* --------------------------------------------------------------------------
+
+cwire_gp    gp     vss    5f
+cwire_n1    n1     vss    5f
+cwire_src   src    vss    2f
+cwire_vref  vref   vss    5f
+cwire_nbias nbias  vss    5f
+cwire_dvgs  dvgs   vss    2f
+cwire_kick  kick   vss    2f
+cwire_sense sense  vss    2f
+cwire_ok    ref_ok vss    3f
+
+.ends ref_beta

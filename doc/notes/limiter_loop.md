@@ -1,0 +1,49 @@
+# Limiter loop compensation
+
+## Failure
+
+The first cut of the precise loop drove the shunt gate from a five-transistor OTA with its full
+tail of one I_unit and a 5 pF capacitor from the rail to the gate. lim_loop at tt gave a worst
+phase margin of 37 degrees, at 1 uF on the rail and about 10 uA in the shunt, with the crossover
+near 100 Hz. The margin rose with shunt current and with smaller rail capacitance.
+
+## Cause
+
+With the rail capacitor connected to the gate, the shunt follows the rail at high frequency, and
+the OTA only adds an integral term. The zero of that controller sits at the OTA's transconductance
+times the divider ratio over the lead capacitance. The rail pole is set by the rectifier's 10 kOhm
+and the storage capacitor, so with 1 uF it lies near 16 Hz, and the margin is lowest where the
+shunt's transconductance is close to 1/(10 kOhm), a few microamperes. For about 60 degrees there,
+the zero must lie well below 100 rad/s. An OTA in weak inversion at 5 nA a side has about 100 nS,
+which would need a lead capacitor near 100 pF.
+
+## Fix
+
+Each input device of the OTA now has a wide twin on the same gate and source whose drain current
+bypasses the load mirror. The load sees about one ninety-sixth of the side current, so the
+transconductance falls to about 1 nS while the DC gain, set by the output resistance at the lower
+current, stays near its former value. The lead capacitor is 10 pF of MIM. With these values the
+schematic gives 55 degrees at tt, 60 at ss and 47 at ff in lim_loop, each worst at 1 uF and about
+4.7 uA, and the rail moves by about 20 mV from 1 uA to 1 mA of shunt current. The margin at ff is
+thin, and the design aim of 60 degrees is met only at ss.
+
+At ff and 70 C the OTA's output branch carries well under a nanoampere, so leakage into the gate
+matters. A two-device pull-up of short PMOS on the gate leaked enough to move the loop onto the
+anti-windup comparator and gave 7 degrees. The pull-up now has a third, longer device in series
+that is off while ref_ok is high.
+
+The vref-side twin current also feeds an anti-windup comparator. Its tap-side twin is compared
+with twice the vref-side current, and once the rail is about 80 mV below the limit the shunt gate
+is pulled down hard. Without it, a rail that climbs while the shunt is off would drag the gate up
+through the lead capacitor, and the limit would depend on the rail's history.
+
+## Open points
+
+lim_loop breaks the loop at the tap, which is a gate-only input, so the local path through the
+lead capacitor stays closed inside the measurement. That inner path is a capacitively
+diode-connected shunt and has one pole, but no bench breaks it separately yet. The small load step
+at 0 dBm at the worst capacitance has not been run.
+
+The lead capacitor is switched onto the rail only once ref_ok is high. A keeper lets its rail plate
+follow the rail before that, so the capacitor adds no load to the rising rail and gives no kick to
+the gate when the switch closes.
