@@ -13,19 +13,24 @@ xs3  rfp rfn v2  v3    nb3 pb3 vss   rect_stage
 xs4  rfp rfn v3  vrail nb4 pb4 vss   rect_stage
 
 * --------------------------------------------------------------------------
-* Photocells, SVC+PV references
+* Photocells, PV-only references
 * --------------------------------------------------------------------------
-* NMOS gates ride V_PV above the stage output
-xpn1  v1    nb1 vss    pv_bias_n
-xpn2  v2    nb2 vss    pv_bias_n
-xpn3  v3    nb3 vss    pv_bias_n
-xpn4  vrail nb4 vss    pv_bias_n
+* Each bias is V_PV from the device's own source, so it never exceeds V_PV.
+* The SVC+PV references (NMOS cells on the stage output, PMOS cells on the
+* stage input) compensate more at low power but over-compensate at -5 dBm
+* and stop the cascade at ss and 70 C (doc/notes/pv_wiring.md).
 
-* PMOS gates ride V_PV below the stage input
-xpp1  vss   pb1 vrail  pv_bias_p
-xpp2  v1    pb2 vrail  pv_bias_p
-xpp3  v2    pb3 vrail  pv_bias_p
-xpp4  v3    pb4 vrail  pv_bias_p
+* NMOS gates ride V_PV above the stage input
+xpn1  vss   nb1 vss    pv_bias_n
+xpn2  v1    nb2 vss    pv_bias_n
+xpn3  v2    nb3 vss    pv_bias_n
+xpn4  v3    nb4 vss    pv_bias_n
+
+* PMOS gates ride V_PV below the stage output
+xpp1  v1    pb1 vrail  pv_bias_p
+xpp2  v2    pb2 vrail  pv_bias_p
+xpp3  v3    pb3 vrail  pv_bias_p
+xpp4  vrail pb4 vrail  pv_bias_p
 
 * deep-nwell pockets of the PMOS-gate cells to substrate
 xdnw  vss vrail        sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80

@@ -5,50 +5,52 @@
 .subckt ref_beta vdd vss vref nbias ref_ok
 
 * --------------------------------------------------------------------------
-* PMOS mirror, 16 um2 units
+* PMOS mirror, 18 um2 units, W/L 0.5
 * --------------------------------------------------------------------------
 
-* The mirror gates load gp, and gp settles on C/gm at the nominal
-* current. Units of 16 um2 keep that near 4 us, at the cost of matching.
+* The mirror gates load gp, which settles on C/gm at the nominal current,
+* so the units are smaller than matching alone would ask. Every copy keeps
+* the 6 um length, because shorter copies carry up to 20% more current.
+
 * core pair
-xmp_left    n1     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_right   gp     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_left    n1     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp_right   gp     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * vref injection, twice the unit current
-xmp_ref1    vref   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_ref2    vref   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_ref1    vref   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp_ref2    vref   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * half current to the CTAT diode of the vref network
-xmp_diode   dvgs   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_diode   dvgs   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * unit current to the nbias diode
-xmp_bias    nbias  gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_bias    nbias  gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* half current to the ref_ok detector
-xmp_sense   sense  gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* quarter current to the ref_ok detector
+xmp_sense   sense  gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.75 l=6 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * --------------------------------------------------------------------------
-* NMOS pair, ratio 8, 5 um2 units
+* NMOS pair, ratio 8, 10 um2 units
 * --------------------------------------------------------------------------
 
-xmn_left    n1     n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_left    n1     n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad=0.821 as=0.821 pd=6.24 ps=6.24
 
-xmn_right1  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_right2  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_right3  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_right4  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_right5  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_right6  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_right7  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_right8  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_right1  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad=0.821 as=0.821 pd=6.24 ps=6.24
+xmn_right2  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad=0.821 as=0.821 pd=6.24 ps=6.24
+xmn_right3  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad=0.821 as=0.821 pd=6.24 ps=6.24
+xmn_right4  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad=0.821 as=0.821 pd=6.24 ps=6.24
+xmn_right5  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad=0.821 as=0.821 pd=6.24 ps=6.24
+xmn_right6  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad=0.821 as=0.821 pd=6.24 ps=6.24
+xmn_right7  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad=0.821 as=0.821 pd=6.24 ps=6.24
+xmn_right8  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad=0.821 as=0.821 pd=6.24 ps=6.24
 
 * --------------------------------------------------------------------------
 * Reference resistor and vref summing network (res_high_po, one type)
 * --------------------------------------------------------------------------
 
-* Every resistor is a chain of 850 um units. The units match the
-* ratios and spread the body capacitance along the chain, where a single
-* long device puts half of it on vref.
+* Every resistor is a chain of 850 um units. The units match the ratios
+* and spread the body capacitance along the chain, where a single long
+* device puts half of it on vref.
 
 * degeneration, 8 units, sets 10 nA from about 70 mV
 xr_core01     src        core_01    vss    sky130_fd_pr__res_high_po w=0.35 l=850
@@ -117,38 +119,39 @@ xmn_bias    nbias  nbias  vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 
 * Start-up
 * --------------------------------------------------------------------------
 
-* The kick node is held high by PMOS leakage alone, so no state with the
-* core off is stable at DC. The core's own NMOS copies pull it down once
-* current flows, which shuts the injector off without a static path.
+* The kick node is held high by PMOS leakage alone, so no state with vref
+* at 0 V is stable at DC. A rail step reaches kick through the capacitor.
 xmp_leak    kick   vdd    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 128 fF couples a rail step onto kick over its injector gate load
 xck         vdd    kick          sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* four copies end the injection before gp is pulled far below its final value
-xmn_kill1   kick   n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_kill2   kick   n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_kill3   kick   n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_kill4   kick   n1     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* injector on the PMOS gate, long low-threshold device so that the
-* 0.8 V rail still starts the core and the 1.9 V rail overdrives it less
-xmn_inject  gp     kick   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The injection stops on vref itself, near 0.4 V, so vref is close to its
+* final value when it ends. A stop on the core current came too early at
+* the 0.8 V rail and left vref to creep up on its own time constant.
+xmn_stop    kick   vref   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* injector on the PMOS gate, degenerated by 2.6 MOhm so that the current
+* grows about linearly with the rail and does not overdrive gp at 1.9 V
+xmn_inject  gp     kick   inject_00 vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr_inject01   inject_00  inject_01  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_inject02   inject_01  inject_02  vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_inject03   inject_02  vss        vss    sky130_fd_pr__res_high_po w=0.35 l=850
 
 * --------------------------------------------------------------------------
 * ref_ok detector
 * --------------------------------------------------------------------------
 
-* four unit devices on vref sink the half current once vref is near nominal,
-* with margin for the unit device's higher gate voltage at ss and 0 C
+* four unit devices on vref sink the quarter current once vref is within
+* about 10% of nominal, which leaves room for vref mismatch at ss and 0 C
 xmn_sense1  sense  vref   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_sense2  sense  vref   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_sense3  sense  vref   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_sense4  sense  vref   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NOR of sense and kick. Below the core's headroom kick sits near the rail
-* and sense well below it, so a wide low-threshold NMOS on kick and narrow
-* standard PMOS keep ref_ok low from 0 V.
-xmp_nor1    nor    sense  vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp_nor2    ref_ok kick   nor    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* and sense well below it, so the wide NMOS on kick outleaks the narrow
+* PMOS and holds ref_ok low from 0 V.
+xmp_nor1    nor    sense  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp_nor2    ref_ok kick   nor    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_nor1    ref_ok sense  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_nor2    ref_ok kick   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -19,15 +19,25 @@ RATIO = {0: "0", 1: "ratio1", 2: "ratio2", 3: "ratio3", 4: "1"}
 TABLE_FROM, TABLE_TO, TABLE_STEP = -0.8, 0.8, 0.002
 SHIFT_RANGE = 0.4
 BISECTIONS = 12
-CORRECTIONS = 3
+CORRECTIONS = 4
 RELAXATION = 0.4
+STEP_LIMIT = 0.03
 SAMPLES = 64
 
 
+WIRING = {"svc": (0, -1), "pvonly": (-1, 0)}
+wiring = "pvonly"
+
+
 def cells():
-    """(name, reference node, bias node, sign) of the eight photocells."""
-    found = [(f"vpvn{k}", STAGE_OUT[k], f"nb{k}", +1) for k in STAGES]
-    return found + [(f"vpvp{k}", STAGE_OUT[k - 1], f"pb{k}", -1) for k in STAGES]
+    """(name, reference node, bias node, sign) of the eight photocells.
+
+    PV-only, the core's wiring, refers the NMOS-gate cells to the stage input
+    and the PMOS-gate cells to the stage output; SVC+PV swaps the two.
+    """
+    nmos, pmos = WIRING[wiring]
+    found = [(f"vpvn{k}", STAGE_OUT[k + nmos], f"nb{k}", +1) for k in STAGES]
+    return found + [(f"vpvp{k}", STAGE_OUT[k + pmos], f"pb{k}", -1) for k in STAGES]
 
 
 def cell_voltage(ref, bias, sign):
@@ -37,9 +47,10 @@ def cell_voltage(ref, bias, sign):
 
 def bias_level(k, node):
     """The .ic expression of a bias node at the estimated rail."""
+    nmos, pmos = WIRING[wiring]
     if node == "nb":
-        return f"{RATIO[k]}*vest+vpvn{k}"
-    return f"{RATIO[k - 1]}*vest-vpvp{k}"
+        return f"{RATIO[k + nmos]}*vest+vpvn{k}"
+    return f"{RATIO[k + pmos]}*vest-vpvp{k}"
 
 
 def gate(k, name):
@@ -166,7 +177,14 @@ def gate_shifts(mode):
             ]
             if mode == "move":
                 lines += [
-                    f"let moved = $off{tag} + {RELAXATION}*shift",
+                    f"let step = {RELAXATION}*shift",
+                    f"if step > {STEP_LIMIT}",
+                    f"  let step = {STEP_LIMIT}",
+                    "end",
+                    f"if step < {-STEP_LIMIT}",
+                    f"  let step = {-STEP_LIMIT}",
+                    "end",
+                    f"let moved = $off{tag} + step",
                     f"set off{tag} = \"$&moved\"",
                     f"alterparam off{tag} = $off{tag}",
                 ]
@@ -196,7 +214,7 @@ def control():
         "let tstep      = period/64",
         "let tfirstpass = 2u",
         "let tpass0     = tfirstpass - 10*period",
-        "let tsecondpass = 0.6u",
+        "let tsecondpass = 0.4u",
         "let tpass1     = tsecondpass - 10*period",
         "let tstop      = tsettle + ncycles*period",
         "let tdrift0    = tsettle - 1u - 10*period",
@@ -298,7 +316,10 @@ def control():
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "benches" / "steady.inc"))
+    parser.add_argument("--wiring", choices=sorted(WIRING), default="pvonly", help="photocell reference nodes")
     args = parser.parse_args()
+    global wiring
+    wiring = args.wiring
     Path(args.out).write_text("\n".join(header() + [""] + control()) + "\n")
 
 
