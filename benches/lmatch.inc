@@ -5,9 +5,9 @@
 * --------------------------------------------------------------------------
 * Values found at -15 dBm, tt, 1 W/m2
 * --------------------------------------------------------------------------
-.param lmatch  = 126.8n
+.param lmatch  = 172.8n
 .param qind    = 30
-.param cshunt  = 151f
+.param cshunt  = 93f
 .param rind    = {6.283185307*frf*lmatch/qind}
 
 * --------------------------------------------------------------------------

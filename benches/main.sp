@@ -33,11 +33,12 @@ rmcu    vsw   0 1meg
 set noaskquit
 save vrail vsw pg xdut.ref_ok xdut.vref
 let tstep = period/64
+let tprint = 10n
 let tstop = ton + 22u
 
 * The run stops at its event, the switched rail at 1.1 V, or at 22 us.
 stop when v(vsw) > 1.12
-tran $&tstep $&tstop 0 $&tstep
+tran $&tprint $&tstop 0 $&tstep
 let rail_half = v(vrail)/2
 meas tran t_switch  when v(vsw)=1.1 rise=1
 meas tran t_refok   when v(xdut.ref_ok)=rail_half rise=1
@@ -49,4 +50,8 @@ let t_ref_ok_us = (t_refok - ton)*1e6
 let t_pg_us     = (t_power - ton)*1e6
 let t_rail_us   = (t_rail - ton)*1e6
 print t_on_us t_rail_us t_ref_ok_us t_pg_us vrail_peak_v
+
+* waveforms for doc/plots, on the 10 ns print grid
+linearize v(vrail) v(vsw) v(pg) v(xdut.ref_ok)
+wrdata main_waves.txt v(vrail) v(vsw) v(pg) v(xdut.ref_ok)
 .endc

@@ -8,8 +8,16 @@
 * ref_ok inverse
 * --------------------------------------------------------------------------
 
-xinvp    okb   ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xinvn    okb   ref_ok vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* Skewed high, with 32 fF to the rail, so that ref_ok following a fast rail
+* edge part way does not close the lead switch before the reference is up.
+xinvp    okb   ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinvn    okb   ref_ok vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xcokb    vdd   okb    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* The clamp's enables follow okb, not ref_ok, so that the clamp lets go of
+* the gate at the same moment as the hold and the lead switch change over.
+xinv2p   okbb  okb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xinv2n   okbb  okb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * --------------------------------------------------------------------------
 * Tail bias
@@ -51,11 +59,14 @@ xload2   gate  n3     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  
 
 * The tap-side twin current is compared with twice the vref-side one. Once
 * the rail is about 80 mV below the limit, dmp rises and the shunt gate is
-* pulled down hard, so the lead capacitor cannot lift it while the rail climbs.
+* pulled down, so the lead capacitor cannot lift it while the rail climbs.
+* The pull-down is long and gives a few microamperes. A stronger one left the
+* gate near 0 V when it let go, and the rail then rose a shunt threshold
+* above the limit before the lead capacitor turned the shunt back on.
 xdrd     dref  dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdrm1    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdrm2    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xawu     gate  dmp    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xawu     gate  dmp    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=10   ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * --------------------------------------------------------------------------
 * Shunt
@@ -69,12 +80,15 @@ xshunt   vdd   gate   vss   vss  sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96  
 * --------------------------------------------------------------------------
 
 * 10 pF from the rail to the shunt gate gives the proportional path of the
-* loop. Its rail plate is switched in only once ref_ok is high, and before that
-* the keeper pulls the plate toward the rail, so the capacitor does not load
-* the rising rail. The keeper cannot follow a gate moved by the clamp, so a
-* switch-over while the clamp conducts kicks the gate up.
+* loop. Its rail plate is switched in only once ref_ok is high. Before that
+* the keeper charges the plate to the rail against the gate hold, so that the
+* capacitor holds the rail-to-gate voltage of the clamp when the switch
+* closes. The keeper conducts little below about 0.9 V of rail, so the rail
+* rises as before, and some tens of microamperes once the clamp holds it. At
+* l=0.15 it lifted the gate on a 1.5 V ramp before the trip stage had the
+* supply to turn the strong hold on.
 xlsw     top   okb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xlkeep   top   vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xlkeep   top   vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xclead   top   lead   sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 xrlead   lead  gate   vss   sky130_fd_pr__res_high_po w=0.35 l=5
 
@@ -85,8 +99,12 @@ xrlead   lead  gate   vss   sky130_fd_pr__res_high_po w=0.35 l=5
 * gate hold while ref_ok is low, weak against the clamp pull-up
 xhold    gate  okb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
+* stronger hold, sinks the keeper current, opened by the trip stage
+xhstr1   gate  okb    hmid  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xhstr2   hmid  trip   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
 * level detector, powered only while ref_ok is low
-xcsw     s0    ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xcsw     s0    okbb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xcs1     s1    s1     s0    s0   sky130_fd_pr__pfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
 xcs2     s1    s1     det   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
 xrdet    det   vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=1350
@@ -101,7 +119,7 @@ xtload   trip  vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.12  
 * Gate pull-up, three in series. The top device is off while ref_ok is high
 * and long, so that at ff and 70 C the stack leaks less than the OTA's
 * 50 pA output. The two fast devices keep the trip node light.
-xpen     pen   ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpen     pen   okbb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpsw     pmid  trip   pen   vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xpull    gate  trip   pmid  vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
@@ -116,11 +134,13 @@ cwire_tail  tail  vss  3f
 cwire_n3    n3    vss  2f
 cwire_dmp   dmp   vss  2f
 cwire_okb   okb   vss  3f
+cwire_okbb  okbb  vss  3f
 cwire_det   det   vss  3f
 cwire_trip  trip  vss  3f
 cwire_pb    pb    vss  2f
 cwire_s0    s0    vss  3f
 cwire_pen   pen   vss  5f
 cwire_lead  lead  vss  2f
+cwire_hmid  hmid  vss  2f
 
 .ends limiter

@@ -11,8 +11,8 @@
 * rs_int=0 because the kit's sub-nano-ohm series resistance makes the matrix singular
 xpv    bias ref      sky130_fd_pr__diode_pd2nw_05v5 area=49 perim=28 rs_int=0
 
-* hold capacitor, 0.6 pF = 12 x the two gate nodes it feeds (2 x 50 fF)
-xhold  bias ref      sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+* hold capacitor, 1.5 pF, 10 x the two gate nodes it feeds (2 x 60 to 75 fF)
+xhold  bias ref      sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 .ends pv_bias_n
 
@@ -28,7 +28,7 @@ xpv    ref bias      sky130_fd_pr__diode_pw2nd_05v5 area=49 perim=28 rs_int=0
 * The kit's pw2dn diode model cuts the transient step six-fold, so only its 8 fF stands here.
 cpocket ref well     8f
 
-* hold capacitor
-xhold  bias ref      sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+* hold capacitor, 1.5 pF
+xhold  bias ref      sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 .ends pv_bias_p

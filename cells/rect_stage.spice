@@ -15,20 +15,21 @@ xccb   b   rfn   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * --------------------------------------------------------------------------
 * Rectifying devices
 * --------------------------------------------------------------------------
-* NMOS from vin, lvt for the lowest threshold
-xmn1   a   gn1 vin vss   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2   b   gn2 vin vss   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS from vin, lvt at 0.35 um: the kit tables give Vth 0.51 V there against
+* 0.60 V at 0.15 um (reverse short-channel effect), 0.56 V against 0.67 V at ss
+xmn1   a   gn1 vin vss   sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn2   b   gn2 vin vss   sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* PMOS to vout, shortest lvt length, nwell on vout
+* PMOS to vout, shortest lvt length, where the tables give the lowest Vth (0.32 V)
 xmp1   a   gp1 vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2   b   gp2 vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * --------------------------------------------------------------------------
 * Gate drive from the opposite phase
 * --------------------------------------------------------------------------
-* NMOS gates 25 fF, 5 x their gate capacitance
-xcgn1  b   gn1   sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xcgn2  a   gn2   sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* NMOS gates 50 fF, 5 x their gate capacitance
+xcgn1  b   gn1   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcgn2  a   gn2   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * PMOS gates 60 fF, 5 x their gate capacitance
 xcgp1  b   gp1   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5

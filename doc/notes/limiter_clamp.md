@@ -13,7 +13,7 @@ The clamp cannot stay powered after ref_ok. Any detector that reaches microamper
 nanoseconds at 1.8 V draws hundreds of nanoamperes at 1.6 V, against the specification's 5 nA for
 shunt and clamp leakage.
 
-## Failure: threshold spread
+## Failure: threshold spread (first cut)
 
 A slow ramp with ref_ok held low puts the rail at which the shunt reaches 100 uA at 1.65 V at tt,
 1.87 V at ss and 1.33 V at ff. The threshold is the sum of two diode voltages and one trip
@@ -24,7 +24,7 @@ placed low at tt to keep the slow corner under 1.9 V. A threshold with a smaller
 detector whose terms cancel between the corners, for example a difference of two threshold
 voltages, or a correction with the opposite temperature slope. That work has not been done.
 
-## Failure: hand-over at ref_ok
+## Failure: hand-over at ref_ok (first cut)
 
 clamp_step steps the rectifier current to 0.1, 0.3 and 1 mA into 5 pF, and the 1 mA step slews
 the rail at about 200 V/us. The 0.3 mA and 1 mA steps end with the rail near 0.9 V at tt and ss
@@ -49,3 +49,68 @@ collapsed 0.87 V rail ref_ok then climbs slowly and reaches the rail only after 
 
 A fix needs the capacitor charged to the rail-to-gate voltage of regulation before the switch
 closes, or a gate discharge that works at low rails once ref_ok is high. Neither has been made.
+
+## Second attempt: hand-over
+
+Three causes were found. The keeper (0.42/8 um) gives well under a microampere at a 1.3 to 1.6 V
+rail, so when ref_ok rose the rail plate still sat 0.3 to 0.5 V below the rail, and closing the
+switch kicked the gate up by that much. The clamp's supply and pull-up enable switched on ref_ok
+itself, while the hold and the lead switch followed the slower okb, so for some nanoseconds the
+hold pulled the gate down with no pull-up and the rail spiked. And the anti-windup pulled the gate
+to 0 V whenever the rail sat more than 80 mV below the limit, which at ff (clamp level 1.3 V) let
+the rail climb a whole shunt threshold above the limit before the lead capacitor turned the shunt
+on again. In a scratch run of the first cut at ff the rail collapsed to 0.84 V at the hand-over,
+and at 4 us the anti-windup let go and the rail ran to 3.1 V.
+
+The keeper is now 0.42/0.3 um and charges the plate to the rail within about 0.5 us of the clamp
+taking hold. A stronger hold (two 1/0.5 um NMOS in series, on okb and on the trip node) sinks the
+keeper current while the clamp is idle and opens when the clamp pulls up. The clamp's enables take
+okb through a second inverter, so the clamp, the hold and the lead switch change over together.
+The okb inverter is skewed high and has 32 fF to the rail, so a ref_ok that follows a fast rail edge
+part way does not close the lead switch early. The anti-windup device is 0.42/10 um. It moves the
+gate by about 0.1 V/us, so the rail walks to the limit instead of jumping past it.
+
+The table gives clamp_step from signoff on the schematic, with ref_beta as it stood during this
+work. The final rail is the highest of the three step copies, averaged over 5.5 to 6 us.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vrail_peak_v (limit 1.9) | 1.647 | 1.867 | 1.811 |
+| vrail_final_v | 1.573 | 1.717 | 1.778 |
+| ishunt_pre_ok_ua (limit 1) | 0.034 | 0.035 | 147 |
+| t_ref_ok_us | 0.57 | 0.59 | 0.58 |
+
+The first cut gave 1.871, 1.953 and 6.73 V of peak and 0.869, 0.912 and 5.58 V of final rail. The
+final rail at ss and ff lies above 1.6 V because vref has not yet settled 6 us after the step.
+
+## Second attempt: threshold spread, not solved
+
+A detector referred to a difference of thresholds was tried in scratch runs and not adopted. A
+standard and a low-threshold NMOS, 8/2 um each, sit on two taps of a local divider and feed a
+low-threshold PMOS mirror, and the output trips where the tap difference equals the difference of
+their gate voltages. That difference is flat to a few millivolts over the corners only at L of 2 um
+or more (at L of 1 um it moved by 30 mV). A DC sweep in raw ngspice put the trip at 1.781 V (tt,
+27 C), 1.763 V (ss, 0 C) and 1.811 V (ff, 70 C), against 1.33 to 1.87 V for the diode stack. In
+transient it was too slow. On the 1 mA step the rail reached 2.0 to 2.5 V before it tripped, the
+pull-up then drove the rail down to under 1 V, and the clamp ran as a relaxation oscillator. Below
+about 0.9 V of rail the standard-threshold logic after it also lost its pull-up and held the shunt
+on. A usable version needs a fast path for steep edges in front of this slow, precise one. The
+first cut's diode stack is kept, and clamp_gating still fails at ff.
+
+## Open point: the rail after the hand-over in the whole chain
+
+A scratch run of ref_beta, divider, limiter, pgcomp and loadsw, wired as in sagharvest.spice and fed
+by a Norton source of 40 uA and 80 kOhm (about -10 dBm) into 10 pF and 1 MOhm, passes vsw above
+1.1 V at 1.87 us (tt, 27 C), 1.85 us (ss, 0 C) and 2.37 us (ff, 70 C), but the rail ends at 2.05,
+1.95 and 1.94 V, above the 1.9 V of the rail_peak row. With 400 uA and 8 kOhm (about 0 dBm) at tt it
+ends at 2.02 V. These runs had no res or cap corners. The first cut in the same run at tt peaks at
+1.74 V, but its rail collapses to 0.67 V at the hand-over and vsw never reaches 1.1 V.
+
+At -10 dBm the clamp holds the rail lower than in clamp_step (1.54 V at tt), ref_ok rises, and the
+anti-windup sees the rail more than 80 mV below the limit for some microseconds. The waveforms
+suggest that even at 0.1 V/us this empties the gate, and that when the anti-windup lets go the rail
+climbs about a shunt threshold before the lead capacitor turns the shunt on again. vref also overshoots to about 0.56 V at 1.5 us
+and is still 0.51 V at 22 us, so the limit itself starts near 1.9 V. After ref_ok the limiter has
+no fast path, and the OTA's 50 pA needs milliseconds to correct the lead capacitor's charge. A fix
+needs the anti-windup to stop the gate just below the shunt's threshold instead of at 0 V, within
+the 5 nA of shunt leakage, or a pull-up on the gate once the rail is well above the limit.

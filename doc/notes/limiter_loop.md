@@ -47,3 +47,12 @@ at 0 dBm at the worst capacitance has not been run.
 The lead capacitor is switched onto the rail only once ref_ok is high. A keeper lets its rail plate
 follow the rail before that, so the capacitor adds no load to the rising rail and gives no kick to
 the gate when the switch closes.
+
+## Second attempt
+
+The anti-windup pull-down is now 0.42/10 um instead of 0.42/1 um, so that after the hand-over it
+walks the gate down at about 0.1 V/us instead of emptying it, which had let the rail overshoot the
+limit by a shunt threshold (limiter_clamp.md). The margins from signoff on the schematic are 56.5 degrees at tt, 61.4 at ss and 49.2 at ff, each
+worst at 1 uF and about 4.7 uA, against 54.7, 59.5 and 47.4 before. The quiescent current at a
+1.2 V rail is 19.5 nA at tt (22.3 nA at 1.6 V). At ff it is 33.9 nA, where the row does not apply.
+The margin at ff is still short of the 60 degrees aimed for.

@@ -1,0 +1,24 @@
+# Simulator settings and model traps
+
+## gmin
+
+ngspice's default gmin of 1 pS sits across every junction. At a 2 V bias node it draws 2 pA, a
+seventh of the 14.7 pA photocurrent at 1 W/m², and in an early isolator trial it moved a gate by
+113 mV at ss and 0 C. signoff/sagharvest.toml sets gmin to 1e-14 for every run. At 1e-15 the
+transient of the -15 dBm bench failed with a time step too small at the stage-1 PMOS bias node at
+ss, so the value is one decade above that.
+
+## Parasitic junction models
+
+The kit's parasitic pwell-to-deep-nwell diode model slowed the -15 dBm transient six-fold (three
+times the Newton iterations a point), and its nwell-to-substrate model stopped the same bench at ss
+and 70 C with a time step too small at the stage-1 PMOS bias node. The pocket junction of each
+PMOS-gate photocell is therefore an 8 fF capacitor in the schematic, and the isolator's nwell tap
+uses the kit's diode_pd2nw_05v5 of the same area in place of the parasitic model.
+
+## Resistor instances
+
+res_xhigh_po has a behavioral body resistance. The divider's 34 unit instances made the whole-chain
+transient about twice as slow as the same divider drawn as four series legs, so the schematic has
+one instance a leg. The load switch's sixteen 10 um fingers are one 16-finger device (w is the total
+width with nf in this kit), which gave the same on-current in an operating-point check.
