@@ -241,19 +241,53 @@ foreach case 1 2 3 4
   set vds$case = "$&vds_case"
   set vgs$case = "$&vgs_case"
 end
-foreach case 1 2 3 4
-  let value = $peak$case
-  if value > vrail_peak_v
-    let vrail_peak_v = value
-  end
-  let value = $vds$case
-  if value > max_vds_v
-    let max_vds_v = value
-  end
-  let value = $vgs$case
-  if value > max_vgs_v
-    let max_vgs_v = value
-  end
+let value = $peak1
+if value > vrail_peak_v
+  let vrail_peak_v = value
+end
+let value = $vds1
+if value > max_vds_v
+  let max_vds_v = value
+end
+let value = $vgs1
+if value > max_vgs_v
+  let max_vgs_v = value
+end
+let value = $peak2
+if value > vrail_peak_v
+  let vrail_peak_v = value
+end
+let value = $vds2
+if value > max_vds_v
+  let max_vds_v = value
+end
+let value = $vgs2
+if value > max_vgs_v
+  let max_vgs_v = value
+end
+let value = $peak3
+if value > vrail_peak_v
+  let vrail_peak_v = value
+end
+let value = $vds3
+if value > max_vds_v
+  let max_vds_v = value
+end
+let value = $vgs3
+if value > max_vgs_v
+  let max_vgs_v = value
+end
+let value = $peak4
+if value > vrail_peak_v
+  let vrail_peak_v = value
+end
+let value = $vds4
+if value > max_vds_v
+  let max_vds_v = value
+end
+let value = $vgs4
+if value > max_vgs_v
+  let max_vgs_v = value
 end
 let peak_off_v   = $peak1
 let peak_m30_v   = $peak2

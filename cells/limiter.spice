@@ -40,14 +40,17 @@ xpoff    pb    ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  
 * OTA
 * --------------------------------------------------------------------------
 
-* Each input device has a wide twin on the same gate and source that takes
-* all but about 1 % of its side's current away from the load. This sets the
-* OTA's transconductance to about 1 nS at a full I_unit tail, so that the
-* zero of the 10 pF lead sits below the loop crossover with 1 uF on the rail.
+* Each input device has a wide twin, in two halves, on the same gate and
+* source that takes all but about 1 % of its side's current away from the
+* load. This sets the OTA's transconductance to about 1 nS at a full I_unit
+* tail, so that the zero of the 10 pF lead sits below the loop crossover
+* with 1 uF on the rail.
 xin1     n3    tap    tail  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xdump1   dmp   tap    tail  vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+xdump1a  dmp   tap    tail  vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xdump1b  dtap  tap    tail  vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
 xin2     gate  vref   tail  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xdump2   dref  vref   tail  vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+xdump2a  dref  vref   tail  vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xdump2b  high  vref   tail  vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
 
 * load mirror, long for gain at 50 pA
 xload1   n3    n3     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -57,7 +60,7 @@ xload2   gate  n3     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  
 * Anti-windup
 * --------------------------------------------------------------------------
 
-* The tap-side twin current is compared with twice the vref-side one. Once
+* The tap-side twin half is compared with twice the vref-side half. Once
 * the rail is about 80 mV below the limit, dmp rises and the shunt gate is
 * pulled down, so the lead capacitor cannot lift it while the rail climbs.
 * The pull-down is long and gives a few microamperes. A stronger one left the
@@ -67,6 +70,28 @@ xdrd     dref  dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  
 xdrm1    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdrm2    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xawu     gate  dmp    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=10   ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* --------------------------------------------------------------------------
+* Over-limit pull-up
+* --------------------------------------------------------------------------
+
+* The vref-side twin half is compared with twice the tap-side half, so
+* high rises once the rail is some 5 % above the limit. The threshold
+* follows vref and the tap like the loop itself. The pull-up then lifts the
+* gate against the lead capacitor when the rail climbs after the hand-over,
+* which the OTA's 50 pA cannot do.
+xdtd     dtap  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdtm1    high  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdtm2    high  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* high held low while ref_ok is low, when it has no current of its own
+xhoff    high  okb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* NMOS follower from the rail, off until high is a threshold above the
+* shunt gate. It cannot lift the gate past high less that threshold, and
+* the long device keeps its current to some hundreds of nanoamperes. An inverter and a PMOS
+* pull-up in its place left the operating point of lim_loop unsolved at ss.
+xhpull   vdd   high   gate  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * --------------------------------------------------------------------------
 * Shunt
@@ -142,5 +167,7 @@ cwire_s0    s0    vss  3f
 cwire_pen   pen   vss  5f
 cwire_lead  lead  vss  2f
 cwire_hmid  hmid  vss  2f
+cwire_dtap  dtap  vss  2f
+cwire_high  high  vss  3f
 
 .ends limiter

@@ -114,3 +114,46 @@ and is still 0.51 V at 22 us, so the limit itself starts near 1.9 V. After ref_o
 no fast path, and the OTA's 50 pA needs milliseconds to correct the lead capacitor's charge. A fix
 needs the anti-windup to stop the gate just below the shunt's threshold instead of at 0 V, within
 the 5 nA of shunt leakage, or a pull-up on the gate once the rail is well above the limit.
+
+## Third attempt: the rail after the hand-over
+
+With ref_beta final, the limit itself starts high. In the scratch chain at tt and -10 dBm, vref is
+0.53 V from 6 to 12 us and only 0.51 V at 18 us, so with the tap at 0.294 of the rail the loop aims
+at about 1.8 V in that time. The anti-windup holds the shunt gate near 0.54 V while the rail climbs
+to it, and the OTA's 50 pA then cannot lift the gate through the 10 pF lead against the overshoot.
+
+Keeping the diode-stack clamp on after ref_ok was not tried in simulation. Its threshold lies at
+1.33 V at ff and 70 C, below the precise loop's onset, and it would take over the loop there.
+Instead the vref-side twin of the OTA was split in two, and one half is compared with twice the
+matching tap-side half. When the rail is some 5 % above the limit, the comparison node rises and
+drives a long low-threshold NMOS follower from the rail into the shunt gate. Because the
+threshold comes from vref and the tap, it tracks the loop over the corners. The first versions
+drove a PMOS pull-up through an inverter. A 2/2 um pull-up lifted the gate so far before the
+comparison fell that the rail dropped from 1.91 to 1.25 V, and a 0.42/20 um one, while it behaved
+in the chain, left 18 operating points of lim_loop at ss unsolved and gave 9 to 29 degrees. The
+follower gives none of that.
+
+The comparison node charges with a nanoampere or so, so the pull-up takes hold only some 5 us
+after the rail passes its threshold. The peak therefore falls less than the final rail. The table
+gives the scratch chain (raw ngspice, schematic cells, no res or cap corners, 22 us run), with the
+second attempt rerun on the final ref_beta for comparison.
+
+| Run | peak, second attempt | peak, third | rail 20 to 22 us, second | third |
+|---|---|---|---|---|
+| -10 dBm, tt 27 C | 2.046 | 1.907 | 2.045 | 1.879 |
+| -10 dBm, ss 0 C | 1.948 | 1.763 | 1.947 | 1.763 |
+| -10 dBm, ff 70 C | 1.944 | 1.980 | 1.943 | 1.762 |
+| 0 dBm, tt 27 C | 2.020 | 1.869 | 2.019 | 1.868 |
+
+vsw passes 1.1 V at 1.87, 1.84 and 2.41 us at -10 dBm and at 1.50 us at 0 dBm. At tt and ss the
+rail stays lower throughout. At ff it plateaus 36 mV higher than before, at 1.98 V, until the
+pull-up takes hold at about 17 us, and the rail then walks down towards the limit. The rail is
+still above 1.85 V at tt, and the 0 dBm and ss 0 dBm runs at ff were not made.
+
+clamp_step from signoff on the schematic gives a peak of 1.647, 1.867 and 1.582 V at tt, ss and
+ff, and a final rail of 1.526, 1.717 and 1.545 V. The pre-ok shunt current is unchanged, 0.034 uA
+at tt and ss and 147 uA at ff, so clamp_gating still fails at ff. The threshold spread of the
+diode stack was not worked on.
+
+A full fix needs the limit right from the start, which is a matter of vref's overshoot, or a
+comparison with more current than the OTA's tail, so that the pull-up acts within a microsecond.

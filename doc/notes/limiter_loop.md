@@ -56,3 +56,15 @@ limit by a shunt threshold (limiter_clamp.md). The margins from signoff on the s
 worst at 1 uF and about 4.7 uA, against 54.7, 59.5 and 47.4 before. The quiescent current at a
 1.2 V rail is 19.5 nA at tt (22.3 nA at 1.6 V). At ff it is 33.9 nA, where the row does not apply.
 The margin at ff is still short of the 60 degrees aimed for.
+
+## Third attempt
+
+The wide twins of the OTA are now each split into two halves of 10 um. One tap-side half and one
+vref-side half feed the anti-windup comparison as before, at the same current ratio. The other two
+feed a comparison that drives a slow pull-up of the shunt gate once the rail is some 5 % above
+the limit (limiter_clamp.md). The input devices are unchanged, so the transconductance is too. The
+margins from signoff on the schematic are 57.1 degrees at tt, 62.2 at ss and 49.9 at ff, each
+worst at 1 uF and about 4.7 uA. The quiescent current at a 1.2 V rail is 19.7 nA at tt and 15.5 nA
+at ss (22.3 and 18.0 nA at 1.6 V), and 33.9 nA at ff, where the row does not apply. A PMOS pull-up
+behind an inverter in place of the follower left 18 operating points of lim_loop unsolved at ss
+and gave a margin of 9 to 29 degrees.

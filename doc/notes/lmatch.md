@@ -2,24 +2,30 @@
 
 ## Values
 
-The off-chip match is a series inductor of 126.8 nH, split as 63.4 nH in each leg with a series
-loss of ωL/30, and a shunt capacitor of 151 fF across the core's RF pins (benches/lmatch.inc).
-One set of values serves every bench and corner.
+The off-chip match is a series inductor of 172.8 nH, split as 86.4 nH in each leg with a series
+loss of ωL/30, and a shunt capacitor of 93 fF across the core's RF pins (benches/lmatch.inc). One
+set of values serves every bench and corner.
 
 ## How they were found
 
-The s11 bench measures the core's own large-signal input admittance at −15 dBm, tt and 1 W/m²,
+The s11 bench measures the core's own large-signal input admittance at -15 dBm, tt and 1 W/m²,
 from the fundamental of the pin voltage and of the leg current less the shunt capacitor's current,
-after the steady-state procedure of benches/steady.inc. With the first match (163 nH, 100 fF, from
-a drive of 0.6 V peak without a source) it read a parallel 7.18 kΩ and 82 fF, differential
-(schematic, s11 at tt). The new values solve
+after the steady-state procedure of benches/steady.inc. The values solve
 
     R_in (1 + Q/30) / (1 + Q²) = 100 Ω,   Q = ω R_in C_total
 
-for the loaded Q of the shunt branch (9.7), which gives a total of 234 fF across the pins and an
-inductor reactance of R_in Q / (1 + Q²). The inductor's own series resistance of 24 Ω then costs
-about 24% of the available power, more than the 17% of the budget, because the core's input
-resistance is above the 2 to 5 kΩ that the budget assumes.
+for the loaded Q of the shunt branch, which gives the total capacitance across the pins and an
+inductor reactance of R_in Q / (1 + Q²). The core's impedance moves with the drive level, so the
+match was found again after each change of the core, and the s11 row checks it.
 
-The core's impedance moves with the drive level, so the match is checked again by the s11 row
-after each change of the core.
+| Core | Core R_in and C_in (s11, tt) | Match | s11 after |
+|---|---|---|---|
+| NMOS 2/0.15 um | 7.18 kΩ, 82 fF | 126.8 nH, 151 fF | -43.8 dB |
+| NMOS 3/0.35 um | 15.0 kΩ, 79 fF | 172.8 nH, 93 fF | -37.7 dB |
+
+## Loss
+
+With the present core the inductor's own series resistance of 33 Ω costs about a third of the
+available power, against 17% in the budget, because the core's input resistance is three times
+the 2 to 5 kΩ that the budget assumes. A core with a lower input resistance at the same
+efficiency, for example more parallel devices, is the way to recover it.

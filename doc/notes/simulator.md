@@ -11,10 +11,12 @@ ss, so the value is one decade above that.
 ## Parasitic junction models
 
 The kit's parasitic pwell-to-deep-nwell diode model slowed the -15 dBm transient six-fold (three
-times the Newton iterations a point), and its nwell-to-substrate model stopped the same bench at ss
-and 70 C with a time step too small at the stage-1 PMOS bias node. The pocket junction of each
-PMOS-gate photocell is therefore an 8 fF capacitor in the schematic, and the isolator's nwell tap
-uses the kit's diode_pd2nw_05v5 of the same area in place of the parasitic model.
+times the Newton iterations a point). The kit has no nwell-to-substrate diode, and the p+/nwell
+models that stood in for the isolator's well stopped the same bench at ss and 70 C with a time step
+too small at the stage-1 PMOS bias node, or leaked 1.97 pA from a bias node at tt (isolator bench),
+about twenty times the current of the first model. The pocket junction of each PMOS-gate photocell
+and the isolator's nwell are therefore capacitors of their junction size in the schematic (8 fF and
+3 fF), and their leakage, a few femtoamperes at these sizes, is not modelled.
 
 ## Resistor instances
 
