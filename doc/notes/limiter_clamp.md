@@ -118,7 +118,7 @@ the 5 nA of shunt leakage, or a pull-up on the gate once the rail is well above 
 ## Third attempt: the rail after the hand-over
 
 With ref_beta final, the limit itself starts high. In the scratch chain at tt and -10 dBm, vref is
-0.53 V from 6 to 12 us and only 0.51 V at 18 us, so with the tap at 0.294 of the rail the loop aims
+0.52 to 0.53 V from 6 to 13 us and still 0.51 V at 18 us, so with the tap at 0.294 of the rail the loop aims
 at about 1.8 V in that time. The anti-windup holds the shunt gate near 0.54 V while the rail climbs
 to it, and the OTA's 50 pA then cannot lift the gate through the 10 pF lead against the overshoot.
 
@@ -144,11 +144,16 @@ second attempt rerun on the final ref_beta for comparison.
 | -10 dBm, ss 0 C | 1.948 | 1.763 | 1.947 | 1.763 |
 | -10 dBm, ff 70 C | 1.944 | 1.980 | 1.943 | 1.762 |
 | 0 dBm, tt 27 C | 2.020 | 1.869 | 2.019 | 1.868 |
+| 0 dBm, ss 0 C | 1.949 | 1.933 | 1.948 | 1.797 |
+| 0 dBm, ff 70 C | 1.940 | 1.973 | 1.939 | 1.906 |
 
-vsw passes 1.1 V at 1.87, 1.84 and 2.41 us at -10 dBm and at 1.50 us at 0 dBm. At tt and ss the
-rail stays lower throughout. At ff it plateaus 36 mV higher than before, at 1.98 V, until the
-pull-up takes hold at about 17 us, and the rail then walks down towards the limit. The rail is
-still above 1.85 V at tt, and the 0 dBm and ss 0 dBm runs at ff were not made.
+vsw passes 1.1 V at 1.87, 1.84 and 2.41 us at -10 dBm (tt, ss, ff) and at 1.50, 1.30 and 2.17 us
+at 0 dBm. At tt and ss the rail stays lower after the hand-over than before. The 1.933 V peak at
+ss and 0 dBm comes at 0.10 us, on the first edge, before ref_ok, and after 0.5 us the rail stays
+below 1.876 V. At ff the rail plateaus 30 to 40 mV higher than before, near 1.98 V, until the
+pull-up takes hold some 5 to 8 us later, and the rail then walks down towards the limit. The peak
+is still above 1.85 V at tt and ff in both runs, and above 1.9 V at tt and -10 dBm (1.907 V) and
+at ff.
 
 clamp_step from signoff on the schematic gives a peak of 1.647, 1.867 and 1.582 V at tt, ss and
 ff, and a final rail of 1.526, 1.717 and 1.545 V. The pre-ok shunt current is unchanged, 0.034 uA
