@@ -36,13 +36,20 @@ let tstep = period/64
 let tprint = 10n
 let tstop = ton + 22u
 
-* The run stops at its event, the switched rail at 1.1 V, or at 22 us.
+* The run stops 0.5 us after its event, the switched rail at 1.1 V, or at 22 us,
+* so that the rail peak covers the load switch closing.
 stop when v(vsw) > 1.12
 tran $&tprint $&tstop 0 $&tstep
-let rail_half = v(vrail)/2
+let tafter = time[length(time) - 1] + 0.5u
+if tafter < tstop
+  delete all
+  stop when time > $&tafter
+  resume
+end
+* ref_ok and pg follow a rail below 0.5 V part way, so their edges are taken at 0.6 V
 meas tran t_switch  when v(vsw)=1.1 rise=1
-meas tran t_refok   when v(xdut.ref_ok)=rail_half rise=1
-meas tran t_power   when v(pg)=rail_half rise=1
+meas tran t_refok   when v(xdut.ref_ok)=0.6 rise=1
+meas tran t_power   when v(pg)=0.6 rise=1
 meas tran t_rail    when v(vrail)=1.1 rise=1
 meas tran vrail_peak_v max v(vrail)
 let t_on_us     = (t_switch - ton)*1e6

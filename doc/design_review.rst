@@ -5,11 +5,12 @@ sagharvest design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it, and again later for
-the cases of section 2. Each finding below is a failing case worked through the plan, the change it
-caused, and the test or run that covers it. The last column says what the present landing ran and
-what it showed. Figures are from the schematic unless a row says otherwise, and from
-``signoff sim`` runs of the named bench at the named corner.
+The architecture was reviewed before design work by reviewers who had no part in it, and again
+later for the cases of section 2. Each finding below is a failing case worked through the
+architecture, the change it caused, and the test or run that covers it. The last column says what
+the present landing ran and what it showed. Every figure is from the schematic, since no layout is
+drawn yet, and from the whole sign-off run (``signoff run signoff/sagharvest.toml``) unless a row
+names a ``signoff sim`` run.
 
 The first table lists the findings of the first review.
 
@@ -30,15 +31,16 @@ The first table lists the findings of the first review.
      - Rows at ss and 70 C (pce_m15, rail_m16, rise_m10) and at ff and 0 C (pce_m5), with drift
        rows.
      - those rows in CI
-     - Run in CI. The -15 dBm bench at ss and 70 C does not reach a steady state (section 3);
-       the row is pending.
+     - Run. At ss and 70 C: pce_m15 21.5%, rail_m16 2.02 V, rise_m10 0.74 us; at ff and
+       0 C: pce_m5 35.2%, all met. rail_m16_ss_hot_drift reads 1.04% and is pending.
    * - 2
      - A single diode-connected isolator rectifies the gate swing and shifts the gate DC by
        80 to 240 mV.
      - blocks pce_m15, pce_m5
      - Anti-parallel pair of long diode-connected PMOS in one nwell tied to the bias node.
      - isolator bench at every corner and both crossings, offset at most 20 mV
-     - Run: worst offset 12.9 mV over tt, ss, ff, ss at 70 C and ff at 0 C.
+     - Run: worst offset 12.9 mV over tt, ss, ff, ss at 70 C and ff at 0 C; leakage 0.0001 pA
+       at tt once the isolator's well is a junction capacitance (doc/notes/simulator.md).
    * - 3
      - The steady-state benches could neither find nor check the bias nodes, whose time constants
        are milliseconds.
@@ -47,8 +49,8 @@ The first table lists the findings of the first review.
        to the shift that nulls its isolator current, found from the isolator's I-V table and the
        gate waveform; bias_residual_mv is held to 5 mV.
      - rows \*_residual; pce_m15 started 30 mV off
-     - Rows run in CI and miss (17 to 57 mV at tt), so they are pending. The 30 mV start test
-       was not run.
+     - Rows run and miss (2.4 to 151 mV), so they are pending. tests/test_steady.py checks the
+       figures on a synthetic core with known answers. The 30 mV start test was not run.
    * - 4
      - At RF on the bias networks could not follow the stage levels, and a start from 0 V could
        stall.
@@ -56,20 +58,24 @@ The first table lists the findings of the first review.
      - Hold capacitor on every photocell, each Cg returned to the opposite internal node, RF on
        from the standby state.
      - rise_m10 and main from standby, printing the worst gate-bias error at 1 us
-     - rise_m10 runs in CI (0.58 us at tt) and prints gate_bias_err_mv.
+     - Run: rise_m10 0.61 to 0.74 us at every corner, printing gate_bias_err_mv; main passes
+       1.1 V on vsw 2.1 to 2.8 us after RF on at every corner.
    * - 5
      - Nothing carried "reference valid", so an OTA with tail current and a low vref pulls the
        rail down.
      - blocks function
      - ref_beta has ref_ok, which gates the precise limiter loop and pg.
      - main printing t_ref_ok_us and t_pg_us; clamp_step printing the shunt current before ref_ok
-     - Run in CI; see the pending list for the figures.
+     - Run: ref_ok 1.4 us after RF on at tt (main). With ref_ok held low the shunt carries
+       0.03 uA at tt and ss but 147 uA at ff (clamp_gating, pending).
    * - 6
      - The limiter was off for microseconds after RF on, and the rail passes 1.9 V.
      - overstress
      - Coarse clamp without the reference; rows rail_peak and rail_step_peak.
      - main and rail_step at every corner
-     - Run in CI; see the pending list.
+     - Run: main's rail peak is 1.30 to 1.67 V up to 0.5 us after the switch closes, before the
+       limiter regulates. rail_0dbm peaks at 1.53 V (met); rail_step reaches 1.92 V at ss and
+       misses (pending).
    * - 7
      - The precise loop's two poles cross between the on-chip smoothing and 1 uF, where the phase
        margin falls below 25 degrees.
@@ -77,13 +83,14 @@ The first table lists the findings of the first review.
      - Lead RC from the rail to the shunt gate inside the limiter; lim_loop grids 17 rail
        capacitances and 10 shunt currents.
      - lim_loop at every corner, at least 45 degrees
-     - Run in CI.
+     - Run: 49.9 to 62.2 degrees (met; the 60-degree aim is missed at tt and ff).
    * - 8
      - pg_rise and pg_hyst could not run at corners with different vdd.
      - blocks pg rows
      - The rows give the reason that the rail is the bench's own sweep.
      - pg_dc at three corners and 30 samples
-     - Run in CI.
+     - Run: rising threshold 0.84 to 1.03 V (met); hysteresis misses at two ss samples, where pg
+       bounces as the load switch closes (pending).
    * - 9
      - A photocell entered in the wrong units shows about 0.7 V.
      - blocks every RF row
@@ -96,11 +103,13 @@ The first table lists the findings of the first review.
      - blocks pg_rise
      - Mirrors of 64 um2, NMOS units of 20 um2, temperature-corrected vref.
      - pg_dc with 30 samples at three corners, printing vref
-     - Run in CI.
+     - Run. The rising-threshold row is met, but vref's sigma is 18.7 mV at tt (30 samples),
+       far over the 8 mV at 3 sigma of the budget, after the reference's mirrors were shrunk for
+       start-up speed (doc/notes/ref_beta.md).
    * - 11
      - CPU time of the whole-chain run.
      - degrades margin
-     - main stops at its event, capped at 22 us.
+     - main stops 0.5 us after its event, capped at 22 us.
      - run times from the first full sign-off run
      - See doc/notes/run_times.md.
 
@@ -127,34 +136,36 @@ The second table lists the cases found later, with the run each needed.
        state is stable at DC.
      - ref_slow (100 ms ramp) and ref_dip (dip to 0.3 V for 20 us) at every corner, rows
        ref_slow_vref, ref_slow_ok and ref_dip_recover
-     - Run in CI. The reference restarts in both cases at every corner; the dip recovery time
-       misses its 20 us row (pending).
+     - Run. The reference restarts in both cases at every corner. The dip recovery takes 15.6 us
+       at tt and ff and 41 us at ss, against its 20 us row (pending).
    * - R2
      - A conversion row can pass on a gate bias that is not the steady state.
      - blocks conversion rows
      - Every steady-state bench prints bias_residual_mv, held by rows of their own to 5 mV.
      - rows \*_residual
-     - Run in CI; they miss and stand in the pending list, so no conversion figure is taken as
-       signed off.
+     - Run; they miss and stand in the pending list, so no conversion figure is taken as signed
+       off.
    * - R3
      - A 20 ns clamp cannot hold 1.9 V on a 0 dBm step with the on-chip smoothing alone.
      - overstress
      - Clamp sized from the step slope; rail_step held to 1.9 V at every corner.
      - rail_step and clamp_step rows
-     - Run in CI; see the pending list.
+     - Run: clamp_step peaks at 1.58 to 1.87 V (met); rail_step peaks at 1.40 to 1.92 V and
+       misses at ss (pending).
    * - R4
      - pg_ramp could time the switch from its own late decision.
      - blocks pg_switch
      - pg_ramp measures from the ramp's crossing of the static threshold that a quasi-static sweep
        of the same circuit finds in the same deck.
      - pg_ramp; a delayed comparator in a scratch copy
-     - Run: a 0.3 pF load added to the comparator's first stage raised t_close_us from 13.8 to
-       25.4 us at tt.
+     - Run: t_close_us 4.8 to 6.2 us. On the first-cut reference, a 0.3 pF load added to the
+       comparator's first stage in a scratch copy raised t_close_us from 13.8 to 25.4 us at tt.
 
 3. Open points
 ==============
 
-The steady-state procedure of benches/steady.inc leaves gate residuals of 17 to 57 mV at the
-typical corner, and at ss and 70 C its passes drive the rail down until the rectifier stops
-(doc/notes/steady_state.md). Until that is mended, the conversion figures are the state of a 2 us
-settle from the estimate and not a proven steady state.
+The steady-state procedure of benches/steady.inc leaves gate residuals of up to 151 mV (at ss),
+because its passes oscillate at some gates (doc/notes/steady_state.md). Until that is mended, the
+conversion figures are the state of a 2 us settle from the estimate and not a proven steady state.
+main ends 0.5 us after the switch closes, so its rail peak does not cover the limiter's
+regulation, which rail_step and rail_0dbm cover.

@@ -15,10 +15,18 @@ import numpy as np
 
 
 def read_waves(path):
-    """Columns time, vrail, vsw, pg, ref_ok from ngspice wrdata (time repeated before each vector)."""
+    """Columns time, vrail, vsw, pg, ref_ok from ngspice wrdata (time repeated before each vector).
+
+    The bench stops at its event, and linearize pads the rest of the print grid
+    with exact zeros, so the data ends at the first such row after the start.
+    """
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 8:
         raise ValueError(f"{path}: expected 8 columns of wrdata, found {data.shape}")
+    values = data[:, 1::2]
+    padded = np.flatnonzero((data[:, 0] > 0) & np.all(values == 0.0, axis=1))
+    if padded.size:
+        data = data[: padded[0]]
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 
 

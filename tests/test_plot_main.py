@@ -25,6 +25,16 @@ def test_columns_in_order(tmp_path):
     assert np.allclose(read[4], 4 + time)
 
 
+def test_padding_after_the_stop_is_cut(tmp_path):
+    time = np.linspace(0, 1e-6, 6)
+    level = np.array([0.0, 0.5, 1.0, 1.2, 0.0, 0.0])
+    rows = np.column_stack([time, level, time, level, time, level, time, level])
+    np.savetxt(tmp_path / "waves.txt", rows)
+    read = plot_main.read_waves(tmp_path / "waves.txt")
+    assert len(read[0]) == 4
+    assert read[1][-1] == pytest.approx(1.2)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         plot_main.read_waves(tmp_path / "none.txt")

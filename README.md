@@ -38,7 +38,42 @@ signoff/pending. CI (`.ci/run`) runs `make check` on every landing.
 
 ## Results
 
-RESULTS_TABLE
+The table gives every row of the specification from the whole sign-off run of 2026-12-23 on this machine (`signoff run signoff/sagharvest.toml`, spec/table.md), with the three whole-chain rows from `signoff sim signoff/sagharvest.toml main` at tt, ss and ff after main was made to run 0.5 us past its event. Every figure comes from the schematic: the core is not drawn yet, so a row that names the extracted core is judged on the schematic core. Worst is the figure at the corner named under Where. The rows of the project's own and the open items are in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core | at least 15 | 26.423 | % | ff | met on the schematic |
+| rail drift over the last 1 us of settling, -15 dBm bench | at most 1 | 2.0871 | % | ss | missed on the schematic |
+| Rail into 1 MOhm at -16 dBm, PV 1 W/m2, extracted core | at least 1.1 | 2.1318 | V | ff | met on the schematic |
+| rail drift over the last 1 us of settling, -16 dBm bench | at most 1 | 1.1858 | % | ss | missed on the schematic |
+| PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core (over-compensation and reverse leakage) | at least 10 | 30.553 | % | ff | met on the schematic |
+| rail drift over the last 1 us of settling, -5 dBm bench | at most 1 | 0.11973 | % | ss | met on the schematic |
+| Rail peak at 0 dBm into 1 MOhm, PV 3 W/m2, extracted core with schematic limiter | at most 1.9 | 1.5261 | V | ss | met on the schematic |
+| rail drift over the last 1 us of settling, 0 dBm bench | at most 1 | 0.01364 | % | ff | met on the schematic |
+| Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, PV bias at its operating point, extracted core | at most 1 | 0.64252 | us | ff | met on the schematic |
+| PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core, slow process at 70 C | at least 15 | 22.012 | % | ss temp=70 | met on the schematic |
+| rail drift over the last 1 us of settling, -15 dBm bench, slow process at 70 C | at most 1 | 0.74656 | % | ss temp=70 | met on the schematic |
+| Rail into 1 MOhm at -16 dBm, PV 1 W/m2, extracted core, slow process at 70 C | at least 1.1 | 2.0349 | V | ss temp=70 | met on the schematic |
+| rail drift over the last 1 us of settling, -16 dBm bench, slow process at 70 C | at most 1 | 0.9086 | % | ss temp=70 | met on the schematic |
+| Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V at -10 dBm, extracted core, slow process at 70 C | at most 1 | 0.73316 | us | ss temp=70 | met on the schematic |
+| PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core, fast process at 0 C | at least 10 | 35.173 | % | ff temp=0 | met on the schematic |
+| rail drift over the last 1 us of settling, -5 dBm bench, fast process at 0 C | at most 1 | 0.076714 | % | ff temp=0 | met on the schematic |
+| Power-good rising threshold, untrimmed, over corners and mismatch, schematic | at least 0.83, at most 1.07 | 0.84037 | V | ss sample 21 | met on the schematic |
+| Power-good hysteresis, over corners and mismatch, schematic | at least 50, at most 150 | -6.8516 | mV | ss sample 21 | missed on the schematic |
+| Switch closes after the rail crosses the rising threshold, on a 0 to 1.5 V ramp over 100 us, schematic | at least 0, at most 20 | 4.8 | us | ff | met on the schematic |
+| Reference, divider, limiter, comparator and driver together at a 1.2 V rail, typical corner, schematic | at most 200 | 139.67 | nA | tt vdd=1.2 | met on the schematic |
+| Whole chain: RF on to switched rail above 1.1 V, typical corner | at most 21 | 2.1176 | us | tt | met on the schematic |
+| Whole chain: RF on to switched rail above 1.1 V, every corner | at most 21 | 2.8995 | us | ff | met on the schematic |
+| Whole chain: rail peak from RF on until the end of the run, within the 0 to 1.9 V rail range | at most 1.9 | 1.6732 | V | ss | met on the schematic |
+| Limiter loop phase margin, worst over the rail capacitance and shunt current ranges | at least 45 | 49.919 | deg | ff | met on the schematic |
+| Reference within 1% of its final value after the rail steps from 0 V to vdd (1 us edge) | at most 20 | 15.557 | us | ff | met on the schematic |
+| Loss model PCE at -15 dBm against the extracted transistors, \|difference\| in percentage points | at most 3 |  | pp |  | not measured |
+| Differential S11 at 920 MHz and -15 dBm, typical corner, extracted | at most -10 | -38.164 | dB | tt | met on the schematic (stretch) |
+| PCE at -20 dBm into 200 kOhm, PV 3 W/m2, typical corner | at least 25 | 22.52 | % | tt | missed on the schematic (stretch) |
+
+![Whole-chain start-up at tt](doc/plots/main_tt.png)
+
+The plot is made by scripts/plot_main.py from the waveforms that benches/main.sp writes.
 
 ## Blocks
 
