@@ -1,4 +1,7 @@
 * iq: quiescent current of the rail-management blocks at {vdd}, no rectifier
+* ==========================================================================
+* iq.sp  quiescent current of the control blocks
+* ==========================================================================
 
 .include ../cells/ref_beta.spice
 .include ../cells/divider.spice

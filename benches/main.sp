@@ -1,4 +1,7 @@
 * main: whole chain from standby, RF on at -10 dBm, until the switched rail passes 1.1 V
+* ==========================================================================
+* main.sp  whole-chain start-up from standby
+* ==========================================================================
 
 .include ../cells/sagharvest.spice
 

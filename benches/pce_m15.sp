@@ -1,4 +1,7 @@
 * pce_m15: PCE at -15 dBm into 200 kOhm, photocells at 1 W/m2
+* ==========================================================================
+* pce_m15.sp  PCE at -15 dBm into 200 kOhm
+* ==========================================================================
 
 .include ../cells/rect_stage.spice
 .include ../cells/isolator.spice

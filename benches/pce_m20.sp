@@ -1,4 +1,7 @@
 * pce_m20: PCE at -20 dBm into 200 kOhm, photocells at 3 W/m2
+* ==========================================================================
+* pce_m20.sp  PCE at -20 dBm into 200 kOhm
+* ==========================================================================
 
 .include ../cells/rect_stage.spice
 .include ../cells/isolator.spice

@@ -1,4 +1,7 @@
 * pce_m5: PCE at -5 dBm into 47 kOhm, photocells at 3 W/m2
+* ==========================================================================
+* pce_m5.sp  PCE at -5 dBm into 47 kOhm
+* ==========================================================================
 
 .include ../cells/rect_stage.spice
 .include ../cells/isolator.spice

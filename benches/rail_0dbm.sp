@@ -1,4 +1,7 @@
 * rail_0dbm: rail at 0 dBm into 1 MOhm, photocells at 3 W/m2, limiter on the rail
+* ==========================================================================
+* rail_0dbm.sp  rail at 0 dBm with the limiter
+* ==========================================================================
 
 .include ../cells/rect_stage.spice
 .include ../cells/isolator.spice

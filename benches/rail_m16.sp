@@ -1,4 +1,7 @@
 * rail_m16: rail at -16 dBm into 1 MOhm, photocells at 1 W/m2
+* ==========================================================================
+* rail_m16.sp  rail at -16 dBm into 1 MOhm
+* ==========================================================================
 
 .include ../cells/rect_stage.spice
 .include ../cells/isolator.spice

@@ -1,4 +1,7 @@
 * rail_step: RF steps to 0 dBm from standby, -30 dBm and -15 dBm, whole chain
+* ==========================================================================
+* rail_step.sp  rail peak on RF steps to 0 dBm
+* ==========================================================================
 
 .include ../cells/sagharvest.spice
 

@@ -1,4 +1,7 @@
 * rise_m10: rail from standby into 10 pF || 1 MOhm after RF on at -10 dBm
+* ==========================================================================
+* rise_m10.sp  rail rise from standby at -10 dBm
+* ==========================================================================
 
 .include ../cells/rect_stage.spice
 .include ../cells/isolator.spice

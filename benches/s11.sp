@@ -1,4 +1,7 @@
 * s11: differential reflection at 920 MHz and -15 dBm, photocells at 1 W/m2
+* ==========================================================================
+* s11.sp  differential reflection at -15 dBm
+* ==========================================================================
 
 .include ../cells/rect_stage.spice
 .include ../cells/isolator.spice

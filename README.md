@@ -38,7 +38,7 @@ signoff/pending. CI (`.ci/run`) runs `make check` on every landing.
 
 ## Results
 
-The table gives every row of the specification from the whole sign-off run of 2026-12-23 on this machine (`signoff run signoff/sagharvest.toml`, spec/table.md), with the three whole-chain rows from `signoff sim signoff/sagharvest.toml main` at tt, ss and ff after main was made to run 0.5 us past its event. Every figure comes from the schematic: the core is not drawn yet, so a row that names the extracted core is judged on the schematic core. Worst is the figure at the corner named under Where. The rows of the project's own and the open items are in signoff/pending.
+The table gives every row of the specification from the CI run of 2026-12-23 on a clean clone (`bash .ci/run`, which runs `signoff run signoff/sagharvest.toml`; its spec/table.md). Every figure comes from the schematic: the core is not drawn yet, so a row that names the extracted core is judged on the schematic core. Worst is the figure at the corner named under Where. The rows of the project's own and the open items are in signoff/pending, and the sign-off run ends SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -70,6 +70,16 @@ The table gives every row of the specification from the whole sign-off run of 20
 | Loss model PCE at -15 dBm against the extracted transistors, \|difference\| in percentage points | at most 3 |  | pp |  | not measured |
 | Differential S11 at 920 MHz and -15 dBm, typical corner, extracted | at most -10 | -38.164 | dB | tt | met on the schematic (stretch) |
 | PCE at -20 dBm into 200 kOhm, PV 3 W/m2, typical corner | at least 25 | 22.52 | % | tt | missed on the schematic (stretch) |
+
+The whole-chain bench prints its sequence, which the next table gives from the same run (schematic).
+
+| Corner | Rail at 1.1 V | ref_ok | pg | vsw at 1.1 V | Rail peak |
+|---|---|---|---|---|---|
+| tt | 0.65 us | 1.36 us | 2.12 us | 2.12 us | 1.51 V |
+| ss | 0.66 us | 1.61 us | 2.29 us | 2.29 us | 1.67 V |
+| ff | 0.79 us | 1.23 us | 2.81 us | 2.90 us | 1.30 V |
+
+Times are from RF on, and the rail peak covers the run up to 0.5 us after the switch closes.
 
 ![Whole-chain start-up at tt](doc/plots/main_tt.png)
 
