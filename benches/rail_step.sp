@@ -50,9 +50,10 @@ rmcu    vsw   0 1meg
 .control
 set noaskquit
 let tstepmax = period/64
-let vrail_peak_v = 0
-let max_vds_v = 0
-let max_vgs_v = 0
+* running worst over the cases, kept in shell variables across the plots
+set peakmax = 0
+set vdsmax = 0
+set vgsmax = 0
 
 * cases: start level (aon = 0 is standby), storage
 foreach case 1 2 3 4
@@ -241,57 +242,19 @@ foreach case 1 2 3 4
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  set vds$case = "$&vds_case"
-  set vgs$case = "$&vgs_case"
+  if peak > $peakmax
+    set peakmax = "$&peak"
+  end
+  if vds_case > $vdsmax
+    set vdsmax = "$&vds_case"
+  end
+  if vgs_case > $vgsmax
+    set vgsmax = "$&vgs_case"
+  end
 end
-let value = $peak1
-if value > vrail_peak_v
-  let vrail_peak_v = value
-end
-let value = $vds1
-if value > max_vds_v
-  let max_vds_v = value
-end
-let value = $vgs1
-if value > max_vgs_v
-  let max_vgs_v = value
-end
-let value = $peak2
-if value > vrail_peak_v
-  let vrail_peak_v = value
-end
-let value = $vds2
-if value > max_vds_v
-  let max_vds_v = value
-end
-let value = $vgs2
-if value > max_vgs_v
-  let max_vgs_v = value
-end
-let value = $peak3
-if value > vrail_peak_v
-  let vrail_peak_v = value
-end
-let value = $vds3
-if value > max_vds_v
-  let max_vds_v = value
-end
-let value = $vgs3
-if value > max_vgs_v
-  let max_vgs_v = value
-end
-let value = $peak4
-if value > vrail_peak_v
-  let vrail_peak_v = value
-end
-let value = $vds4
-if value > max_vds_v
-  let max_vds_v = value
-end
-let value = $vgs4
-if value > max_vgs_v
-  let max_vgs_v = value
-end
+let vrail_peak_v = $peakmax
+let max_vds_v    = $vdsmax
+let max_vgs_v    = $vgsmax
 let peak_off_v   = $peak1
 let peak_m30_v   = $peak2
 let peak_m15_v   = $peak3

@@ -2,9 +2,7 @@
 # test_steady.py  known-answer tests of the steady-state figures
 # ==========================================================================
 
-import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -15,19 +13,20 @@ CASES = ROOT / "tests" / "cases"
 PERIOD = 1 / 920e6
 AVAILABLE = 1e-3 * 10 ** (-15 / 10)
 
+def simulate(tmp_path, deck):
+    """Run a deck of tests/cases with its includes made absolute; return ngspice's output."""
+    deck = deck.replace("../../benches/", f"{ROOT}/benches/").replace("steady_core.spice", str(CASES / "steady_core.spice"))
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    return done.stdout + done.stderr
+
+
 def run(tmp_path, **params):
     """Run the steady-state procedure on the synthetic core; return the log and its figures."""
-    deck = (CASES / "steady_known.sp").read_text()
-    deck = deck.replace("../../benches/", f"{ROOT}/benches/").replace("steady_core.spice", str(CASES / "steady_core.spice"))
-    lines = deck.split("\n")
-    where = lines.index(".include ../../benches/steady.inc".replace("../../benches/", f"{ROOT}/benches/"))
-    lines[where:where] = [f".param {name} = {value}" for name, value in params.items()]
-    (tmp_path / "deck.sp").write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    figures = {}
-    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log):
-        figures[name] = float(value)
+    overrides = "".join(f".param {name} = {value}\n" for name, value in params.items())
+    deck = (CASES / "steady_known.sp").read_text().replace(".include ../../benches/steady.inc", overrides + ".include ../../benches/steady.inc")
+    log = simulate(tmp_path, deck)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
     return log, figures
 
 
@@ -79,12 +78,6 @@ def test_worst_last_and_drift(tmp_path):
 # --------------------------------------------------------------------------
 
 def test_missing_load_fails(tmp_path):
-    deck = (CASES / "steady_known.sp").read_text().replace(".param rload   = 200k\n", "")
-    (tmp_path / "steady_known.sp").write_text(deck)
-    shutil.copy(CASES / "steady_core.spice", tmp_path)
-    text = (tmp_path / "steady_known.sp").read_text().replace("../../benches/", f"{ROOT}/benches/")
-    (tmp_path / "steady_known.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "steady_known.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
+    log = simulate(tmp_path, (CASES / "steady_known.sp").read_text().replace(".param rload   = 200k\n", ""))
     assert re.search(r"(?i)error|undefined", log)
     assert not re.search(r"(?m)^pce_pct = \S+$", log)
