@@ -8,7 +8,7 @@ set of values serves every bench and corner.
 
 ## How they were found
 
-The s11 bench measures the core's own large-signal input admittance at -15 dBm, tt and 1 W/m²,
+The s11 bench (schematic, `signoff sim` at tt) measures the core's own large-signal input admittance at -15 dBm, tt and 1 W/m²,
 from the fundamental of the pin voltage and of the leg current less the shunt capacitor's current,
 after the steady-state procedure of benches/steady.inc. The values solve
 

@@ -6,3 +6,6 @@ up to about 0.8 uA at ff and 70 C, which would lift vsw to 0.8 V across the 1 MO
 channels trade leakage for width without removing it (at 2 um, 640 um of width still leaks about
 80 nA). An NMOS clamp on vsw, driven from pg's inverse, holds vsw near 0 V while pg is low, and the
 leakage then flows only while pg is low.
+
+The on-resistance and leakage figures come from scratch ngspice runs of the schematic switch device
+at each corner, not from a sign-off bench.

@@ -29,5 +29,6 @@ moving a gate moves the stage around it, so the passes now move by 0.4 of the sh
 
 ## Open
 
-At the typical corner the gate part still ends at 17 to 60 mV, against the 5 mV of the residual
-rows, and the drift rows of some benches read 1 to 2%. Those rows stand in signoff/pending.
+In the CI run of 2026-12-23 (schematic) the residual is 2.3 to 5.2 mV at tt but reaches 151 mV
+at ss on the -15 dBm bench, where the passes oscillate at some gates, and the drift rows of the
+-15 and -16 dBm benches read 2.09% and 1.19% at ss. Those rows stand in signoff/pending.
