@@ -17,8 +17,10 @@ xccb   b   rfn   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * --------------------------------------------------------------------------
 * NMOS from vin, lvt at 0.35 um: the kit tables give Vth 0.51 V there against
 * 0.60 V at 0.15 um (reverse short-channel effect), 0.56 V against 0.67 V at ss
-xmn1   a   gn1 vin vss   sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn2   b   gn2 vin vss   sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Bulk on vin, in a deep-nwell pocket above stage 1, so that the upper stages
+* see no source-to-bulk bias to undo the photocell's few hundred millivolts.
+xmn1   a   gn1 vin vin   sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn2   b   gn2 vin vin   sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * PMOS to vout, shortest lvt length, where the tables give the lowest Vth (0.32 V)
 xmp1   a   gp1 vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
