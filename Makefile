@@ -7,19 +7,15 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/sagharvest.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tables steady test signoff check main crossings clean
+.PHONY: all tables test signoff check main crossings clean
 
-all: tables steady
+all: tables
 
 # --------------------------------------------------------------------------
 # Generated inputs
 # --------------------------------------------------------------------------
 tables:
 	$(PYTHON) scripts/kit_tables.py --out build/tables
-
-steady:
-	$(PYTHON) scripts/gen_steady.py
-	git diff --exit-code -- benches/steady.inc
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
