@@ -15,7 +15,7 @@
 .param rload   = 200k
 .param irr     = 3
 .param ton     = 0
-.param vguess  = 0.8
+.param vguess  = 0.7
 
 .include rfsource.inc
 .include lmatch.inc

@@ -15,7 +15,7 @@
 .param rload   = 47k
 .param irr     = 3
 .param ton     = 0
-.param vguess  = 1.6
+.param vguess  = 2.1
 
 .include rfsource.inc
 .include lmatch.inc

@@ -33,4 +33,8 @@ xdivider  vrail 0 t_lim t_on t_off            divider
 xlimiter  vrail 0 vref t_lim nbias ref_ok     limiter
 rload     vrail 0 {rload}
 
+* shunt gate held at its balance while the core settles
+xholdshunt  xlimiter.gate 0  pull
+
 .include steady.inc
+.param balance = 1

@@ -15,7 +15,7 @@
 .param rload   = 1meg
 .param irr     = 1
 .param ton     = 0
-.param vguess  = 1.8
+.param vguess  = 2.0
 
 .include rfsource.inc
 .include lmatch.inc

@@ -15,7 +15,7 @@
 .param rload   = 200k
 .param irr     = 1
 .param ton     = 0
-.param vguess  = 1.3
+.param vguess  = 1.45
 
 .include rfsource.inc
 .include lmatch.inc

@@ -14,6 +14,8 @@
 .param trelease   = 0.2u
 .param ncycles    = 200
 .param passes_max = 30
+.param balance    = 0
+.param vshunt     = 0.7
 
 .csparam period     = {period}
 .csparam rload      = {rload}
@@ -23,6 +25,8 @@
 .csparam ncycles    = {ncycles}
 .csparam passes_max = {passes_max}
 .csparam gate_start = {gate_start}
+.csparam balance    = {balance}
+.csparam vshunt     = {vshunt}
 
 * --------------------------------------------------------------------------
 * Start state
@@ -113,6 +117,11 @@ let topen      = 0
 let count      = 0
 let rail_last  = 0
 let rail_move  = 1
+let shunt_gate = vshunt
+let shunt_prev = 0
+let imbalance  = 0
+let imbalance_prev = 0
+let unbalanced = 0
 
 * --------------------------------------------------------------------------
 * Open-circuit photocells, RF off, pulls open
@@ -136,6 +145,12 @@ foreach gate $gates
   let index = index + 1
 end
 
+* limiter benches: the shunt gate is held too, and moved until t_lim sits on vref
+if balance
+  alter v.xholdshunt.voffset dc = $&shunt_gate
+  alter r.xholdshunt.rpull = 100k
+end
+
 dc vtable $&from 0.8 $&spacing
 let isotable = -i(vtable)
 let count = length(isotable) - 2
@@ -155,12 +170,14 @@ set steadyplot = $curplot
 
 while 1
   let gate_residual = 0
+  set worst = none
   let index = 0
   foreach gate $gates
     let last = length(time) - 1
     let cycle = v(xhold{$gate}.delta)[last - 63, last]
     let shift = 0
-    repeat 6
+    let newton = 0
+    while newton < 6
       let current = 0
       let slope = 0
       let sample = 0
@@ -181,13 +198,18 @@ while 1
       end
       let step = -current/slope
       if abs(step) > 0.1
-        let step = 0.1*sgn(step)
+        let step = 0.1*step/abs(step)
       end
       let shift = shift + step
+      let newton = newton + 1
+      if abs(step) < 20u
+        break
+      end
     end
     let shifts[index] = shift
     if abs(shift) > gate_residual
       let gate_residual = abs(shift)
+      set worst = $gate
     end
     let index = index + 1
   end
@@ -196,14 +218,27 @@ while 1
   meas tran rail_now avg v(vrail) from=$&tcycles
   let rail_move = abs(rail_now - rail_last)
   let rail_last = rail_now
-  echo "pass $&pass largest gate shift $&gate_residual V, rail $&rail_now V"
+  echo "pass $&pass largest gate shift $&gate_residual V at $worst, rail $&rail_now V"
   if released
     break
   end
+
+  let unbalanced = 0
+  if balance
+    meas tran tlim_now avg v(t_lim) from=$&tcycles
+    meas tran vref_now avg v(vref) from=$&tcycles
+    let imbalance = tlim_now - vref_now
+    let unbalanced = abs(imbalance) > 0.5m
+    echo "pass $&pass t_lim - vref $&imbalance V, shunt gate $&shunt_gate V"
+  end
+
   let tnow = time[length(time) - 1]
-  if gate_residual < 2m & rail_move < 0.5m & tnow > tsettle - trelease
+  if gate_residual < 2m & rail_move < 0.5m & tnow > tsettle - trelease & unbalanced < 0.5
     foreach pulled $cells $gates
       alter r.xhold{$pulled}.rpull = 1e15
+    end
+    if balance
+      alter r.xholdshunt.rpull = 1e15
     end
     let released = 1
     let topen = tnow
@@ -218,6 +253,19 @@ while 1
       let value = offset[index]
       alter v.xhold{$gate}.voffset dc = $&value
       let index = index + 1
+    end
+    if unbalanced
+      let step = 0.05*imbalance/abs(imbalance)
+      if pass > 0 & abs(imbalance - imbalance_prev) > 1e-9
+        let step = -imbalance*(shunt_gate - shunt_prev)/(imbalance - imbalance_prev)
+      end
+      if abs(step) > 0.1
+        let step = 0.1*step/abs(step)
+      end
+      let shunt_prev = shunt_gate
+      let imbalance_prev = imbalance
+      let shunt_gate = shunt_gate + step
+      alter v.xholdshunt.voffset dc = $&shunt_gate
     end
     let pass = pass + 1
     let tnext = tnext + tpass
@@ -276,6 +324,12 @@ if released
   let pce_pct   = 100*vsquare_avg/rload/pav
   let drift_pct = 100*abs(drift_end - drift_start)/drift_end
   print pce_pct vrail_v vrail_max_v drift_pct
+  if balance
+    let tlim_error = v(t_lim) - v(vref)
+    meas tran tlim_error_avg avg tlim_error from=$&tmeasure to=$&tnext
+    let tlim_error_mv = 1000*tlim_error_avg
+    print tlim_error_mv
+  end
 else
   echo "steady state not reached in $&pass passes"
 end

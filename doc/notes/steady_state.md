@@ -1,34 +1,56 @@
 # Steady-state procedure
 
-## Design
+## 1 Design
 
-benches/steady.inc, written by scripts/gen_steady.py, runs in four steps. An operating point with
-the RF off gives each photocell's open-circuit voltage. A DC sweep of a replica isolator gives its
-gate current against the gate-to-bias voltage. A free first pass of 2 us from the bench's rail guess
-settles the rail, the stage outputs and the internal nodes, whose averages start the next pass.
-Four passes of 0.4 us then move each gate towards the shift that nulls the cycle-averaged current of
-its isolator for the gate waveform of the last carrier cycle, read from the replica's table by
-bisection, by 0.4 of that shift and at most 30 mV a pass. The measured run starts from the last
-estimate, settles 2 us and takes its figures over the next 200 carrier cycles.
+benches/steady.inc brings the core to its periodic steady state in a few microseconds of
+simulation, although its photocells and gates settle over milliseconds in the circuit. Each of the
+sixteen gates and eight photocell bias nodes carries a bench-only pull: a source that follows the
+node's reference (the gate's bias node, or the photocell's reference node) plus an offset, in series
+with an inductor and a resistor. The pulls hold the slow nodes while the rail and the stage nodes
+settle, and are opened before the measured window.
 
-bias_residual_mv is the larger of two figures. The photocell part is the difference between each
-cell's open-circuit voltage and its average over the measurement window. The gate part is the
-shift that would still null each isolator's current at the end of the run, the gate's projected
-final move. tests/test_steady.py runs the procedure on a synthetic core with known answers.
+The procedure runs as follows.
 
-## Failures met
+1. An operating point with the RF off and the pulls open gives each photocell's open-circuit
+   voltage, which becomes the offset of its pull. In steady state the isolators carry no DC, so a
+   photocell rests at exactly that voltage.
+2. A DC sweep of a replica isolator gives its gate current against the gate-to-bias voltage.
+3. The transient starts from the bench's rail estimate with the pulls closed (10 kOhm on the
+   photocells, 100 kOhm and 1 mH on the gates). After 1 us and then every 0.1 us it pauses, and for
+   each gate finds by Newton steps the shift that nulls the cycle-averaged table current over the
+   last carrier cycle. Each gate's offset moves by its shift.
+4. The pulls open once every shift is under 2 mV, the rail has moved less than 0.5 mV over the last
+   pass and the run is at least 1.8 us old. The run continues free for 0.2 us, and the figures are
+   taken over the next 200 carrier cycles, so the rail has settled at least 2 us before the window.
+5. After at most 30 passes without release the bench prints its residual and pass count but no PCE
+   or rail figure, so every row that needs one fails.
 
-A first version forced the rail through 1 ohm in short passes and solved for zero surplus current.
-It placed the rail at 1.14 V where the free run settled at 1.50 V, because the stage nodes had not
-settled in 0.2 us. A second version corrected the gates by their measured average offset. That
-offset is mostly the instant shift of a gate coupled through a nonlinear gate capacitance, not a
-charge that the isolator moves, and the correction pushed the gates 140 mV off. Replica isolators
-driven by copies of the gate voltages read nanoamperes of displacement current instead of the
-picoamperes of DC current. A full step to the table's equilibrium overshot by about twice, because
-moving a gate moves the stage around it, so the passes now move by 0.4 of the shift.
+bias_residual_mv is the larger of two figures: the gate shift still needed at the end of the window
+(the projected final move of the gate) and each photocell's distance from its open-circuit voltage
+over the window. drift_pct is the change of the cycle-averaged rail over the last 1 us before the
+window. tests/test_steady.py runs the procedure on two synthetic cores with known answers, one of
+which has free gates behind an isolator of known I-V and is started 30 mV off its equilibrium.
 
-## Open
+## 2 Failures met
 
-In the CI run of 2026-12-23 (schematic) the residual is 2.3 to 5.2 mV at tt but reaches 151 mV
-at ss on the -15 dBm bench, where the passes oscillate at some gates, and the drift rows of the
--15 and -16 dBm benches read 2.09% and 1.19% at ss. Those rows stand in signoff/pending.
+The first procedure started every pass afresh from averaged stage nodes. Each restart dragged the
+gates through their Cg by about three quarters of the internal nodes' error, and a gate moved at
+most 30 mV a pass, so the estimate could not follow a 151 mV shift at ss. Held gates remove the drag,
+and the run is now one transient with pauses.
+
+A plain 100 kOhm pull on each gate changed the gate swing enough to move the state it held: at tt the
+held rail settled at 1.33 V, and on release the gates jumped 9 mV and the rail climbed to 1.60 V. The
+1 mH inductor in series keeps the pull about 5.8 MOhm at the carrier, and the release no longer
+kicks the gates (same run at tt, scratch decks from `signoff sim signoff/sagharvest.toml pce_m15
+--corner tt`).
+
+A free gate walked 15 to 50 mV/us after release in the same runs, faster at finer time steps: at a
+quarter of the time step it walked four times faster. A single NMOS gate driven through 50 fF
+showed the same, 2.6 mV/us at period/64 and 47 mV/us at period/256 under the default reltol of
+1e-3, and 0.04 mV/us at 1e-4. Each Newton solve leaves a charge error on a node whose only DC path
+is a picoampere isolator, and the errors add up step by step. steady.inc sets reltol to 1e-5, and
+the gates run free only 0.2 us before the window.
+
+The rail settles with a time constant of about 0.5 us while the gates are held, so the first
+release rule (0.2 mV a pass) took 20 passes at tt. The rule is 0.5 mV a pass, and the benches start
+from a rail estimate nearer the settled value.
