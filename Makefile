@@ -5,11 +5,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/sagharvest.toml
+CORE    := signoff/rect_core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tables steady test signoff check main crossings clean
+.PHONY: all tables steady layout extracted plot-layout test signoff check main crossings clean
 
-all: tables steady
+all: tables steady layout extracted
 
 # --------------------------------------------------------------------------
 # Generated inputs
@@ -22,13 +23,28 @@ steady:
 	git diff --exit-code -- benches/steady.inc
 
 # --------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/rect_core.py --out build/gds/rect_core.gds
+
+# Magic's netlist with rs_int=0 on the photocells, simulated in place of Magic's own
+extracted: layout
+	$(SIGNOFF) extract $(CORE) -D pex=
+	$(PYTHON) layout/pex_diodes.py build/extracted/rect_core.spice --out build/extracted/rect_core_pex.spice
+
+plot-layout: layout
+	$(PYTHON) layout/plot_layout.py build/gds/rect_core.gds --out doc/plots/rect_core_layout.png
+
+# --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests layout
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CORE) -j $(JOBS)
 
 check: all test signoff
 	@echo "signoff/pending:"

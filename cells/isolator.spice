@@ -18,11 +18,4 @@ xdown  gate gate bias bias  sky130_fd_pr__pfet_01v8_lvt w=1    l=2 ad=0.29   as=
 * conducts with the gate above bias, source-driven, W/L 0.14 against 0.5
 xup    bias bias gate bias  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* nwell to substrate, about 4 x 2.5 um with its tap, as its junction capacitance
-* The kit has no nwell-to-substrate diode: its p+/nwell models leak 20 times a
-* well junction's current and stopped the transient at a forward-biased bias node.
-cwell  body bias  3f
-
-* no inner nets, so the stage carries the gate and bias wire loads
-
 .ends isolator

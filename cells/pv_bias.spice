@@ -24,10 +24,6 @@ xhold  bias ref      sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 * photocell, 7 x 7 um
 xpv    ref bias      sky130_fd_pr__diode_pw2nd_05v5 area=49 perim=28 rs_int=0
 
-* pwell pocket to deep nwell, 9 x 9 um, as its junction capacitance
-* The kit's pw2dn diode model cuts the transient step six-fold, so only its 8 fF stands here.
-cpocket ref well     8f
-
 * hold capacitor, 1.5 pF
 xhold  bias ref      sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 

@@ -32,9 +32,6 @@ xpp2  v2    pb2 vrail  pv_bias_p
 xpp3  v3    pb3 vrail  pv_bias_p
 xpp4  vrail pb4 vrail  pv_bias_p
 
-* deep-nwell pockets of the PMOS-gate cells to substrate
-xdnw  vss vrail        sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
-
 * --------------------------------------------------------------------------
 * Smoothing
 * --------------------------------------------------------------------------
@@ -43,13 +40,4 @@ xcs2   v2    vss   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcs3   v3    vss   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcsr   vrail vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-cwire_rfp   rfp   vss  10f
-cwire_rfn   rfn   vss  10f
-cwire_v1    v1    vss  5f
-cwire_v2    v2    vss  5f
-cwire_v3    v3    vss  5f
-cwire_vrail vrail vss  10f
 .ends rect_core

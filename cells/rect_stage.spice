@@ -45,15 +45,4 @@ xin2   gn2 nb vss   isolator
 xip1   gp1 pb vss   isolator
 xip2   gp2 pb vss   isolator
 
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-cbottom_p  rfp  vss  8f
-cbottom_n  rfn  vss  8f
-cwire_a    a    vss  4f
-cwire_b    b    vss  4f
-cwire_gn1  gn1  vss  1f
-cwire_gn2  gn2  vss  1f
-cwire_gp1  gp1  vss  1f
-cwire_gp2  gp2  vss  1f
 .ends rect_stage
