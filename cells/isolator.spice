@@ -10,6 +10,7 @@
 * xup has its source on the swinging gate node and conducts harder than xdown for the
 * same swing. It is made 3.6 times weaker in W/L, and the rectified currents then cancel
 * from -15 to -5 dBm. The body port is the substrate under the nwell and goes to vss.
+* The well's junction to the substrate is simulated from the extracted core only.
 .subckt isolator gate bias body
 
 * conducts with the gate below bias, 7.6 GOhm pair at tt and 70 MOhm at ff, 70 C

@@ -21,6 +21,9 @@ xhold  bias ref      sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 * --------------------------------------------------------------------------
 .subckt pv_bias_p ref bias well
 
+* well ties the deep nwell and is open here: the pocket's junction to it is
+* simulated from the extracted core only, as LVS refuses an ideal capacitor.
+
 * photocell, 7 x 7 um
 xpv    ref bias      sky130_fd_pr__diode_pw2nd_05v5 area=49 perim=28 rs_int=0
 

@@ -32,6 +32,9 @@ xpp2  v2    pb2 vrail  pv_bias_p
 xpp3  v3    pb3 vrail  pv_bias_p
 xpp4  vrail pb4 vrail  pv_bias_p
 
+* Deep-nwell and well junctions and every wire load come from the extraction
+* of layout/rect_core.py, so the schematic carries none.
+
 * --------------------------------------------------------------------------
 * Smoothing
 * --------------------------------------------------------------------------

@@ -322,7 +322,7 @@ def stage(cell, index, x):
         mim(part, 0.7, y_cap, 15.8)
         stack(part, X_MN + 2.2, sign * 1.4, "m3", "m4")
         box(part, MET4, X_MN + 1.95, sign * 1.15, X_MN + 2.45, sign * 9.5)
-        box(part, MET3, 8.0, sign * 25.0, 9.2, sign * (Y_BUS - 0.5))
+        box(part, MET3, 8.0, sign * 25.0, 9.2, sign * Y_BUS)
 
         # gate capacitors of this half, driven by the other half's RF node
         y_gp = 9.5 if sign > 0 else -15.0
@@ -436,7 +436,7 @@ def build():
 
     # RF buses
     for sign, name in ((1, "rfp"), (-1, "rfn")):
-        box(top, MET3, 0.5, sign * (Y_BUS - 1.0), 3 * PITCH + 16.7, sign * (Y_BUS + 1.0))
+        box(top, MET3, 0.5, sign * (Y_BUS - 0.4), 3 * PITCH + 16.7, sign * (Y_BUS + 0.4))
         label(top, MET3, name, 1.5, sign * Y_BUS)
 
     # channel lines between columns
