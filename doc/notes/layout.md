@@ -90,11 +90,11 @@ which `make extracted` writes from Magic's netlist with rs_int=0 on the eight ph
 | tt | 0.80 us | 0.59 us | `signoff run signoff/rect_core.toml` |
 | ss, 0 C | 0.86 us | not run | `signoff run signoff/rect_core.toml` |
 | ff, 70 C | 0.93 us | not run | `signoff run signoff/rect_core.toml` |
+| tt, 70 C | 1.03 us | 0.70 us | `signoff sim signoff/sagharvest.toml rise_m10 --corner tt` |
 | ss, 70 C | 1.19 us | not run | `signoff sim signoff/sagharvest.toml rise_m10 --corner ss` |
 
-The schematic figure at tt is from `signoff sim signoff/sagharvest.toml rise_m10 --corner tt
---schematic`, which also ran tt at 70 C (0.70 us). The ss and 70 C row is the locked
-rise_m10_ss_hot, and the extracted core misses it.
+The schematic figures are from the same `signoff sim` command with `--schematic`. The ss and 70 C
+row is the locked rise_m10_ss_hot, and the extracted core misses it.
 
 ## 5 Failures
 
