@@ -29,13 +29,14 @@ xmp2   b   gp2 vout vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 
 * --------------------------------------------------------------------------
 * Gate drive from the opposite phase
 * --------------------------------------------------------------------------
+* Top plate on the gate, so that the bottom plate's load falls on a or b
 * NMOS gates 50 fF, 5 x their gate capacitance
-xcgn1  b   gn1   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcgn2  a   gn2   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcgn1  gn1 b     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcgn2  gn2 a     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * PMOS gates 60 fF, 5 x their gate capacitance
-xcgp1  b   gp1   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcgp2  a   gp2   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcgp1  gp1 b     sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcgp2  gp2 a     sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * --------------------------------------------------------------------------
 * Gate bias through isolators

@@ -327,13 +327,15 @@ def stage(cell, index, x):
         # gate capacitors of this half, driven by the other half's RF node
         y_gp = 9.5 if sign > 0 else -15.0
         y_gn = 9.5 if sign > 0 else -14.5
+        # The bottom plates take the driving node, so that their load to the
+        # substrate falls on a or b, behind 0.5 pF of Cc, and not on the gates.
         mim(part, 19.0, y_gp, 5.5)
         mim(part, 26.5, y_gn, 5.0)
-        box(part, MET3, 18.8, sign * 8.0, 24.7, sign * 9.5)
-        box(part, MET3, 26.3, sign * 8.0, 31.7, sign * 9.5)
-        box(part, MET4, 19.0, sign * 9.5, 31.5, sign * 14.5)
+        box(part, MET3, 24.7, sign * 11.0, 26.3, sign * 12.0)
+        box(part, MET3, 18.0, sign * 11.0, 18.8, sign * 12.0)
+        stack(part, X_CROSS_B, sign * 11.5, "m3", "m4")
         x_drive = X_CROSS_B if sign > 0 else X_CROSS_A
-        box(part, MET4, x_drive - 0.3, sign * 11.0, 19.2, sign * 12.0)
+        box(part, MET4, x_drive - 0.3, sign * 11.0, 18.6, sign * 12.0)
 
         # isolators
         gate_p, bias_p = isolator(part, X_ISO_P, Y_ISO, sign)
@@ -343,18 +345,18 @@ def stage(cell, index, x):
         box(part, MET1, X_GATE_P - 0.185, sign * 0.28, X_GATE_P + 0.185, sign * 2.3)
         box(part, MET1, X_GATE_P - 0.185, sign * 2.0, gate_p[0], sign * 2.3)
         stack(part, 19.5, sign * 2.15, "m1", "m2")
-        box(part, MET2, 19.35, sign * 2.15, 19.65, sign * 8.25)
-        stack(part, 19.5, sign * 8.25, "m2", "m3")
+        box(part, MET2, 19.35, sign * 2.15, 19.65, sign * 7.0)
+        stack(part, 19.5, sign * 7.0, "m2", "m4")
+        box(part, MET4, 19.25, sign * 7.0, 19.75, sign * 9.5)
 
-        # NMOS gate: met2 up, met1 across, met2 to its isolator and capacitor
+        # NMOS gate: met2 up, across and down to its isolator and capacitor
         stack(part, X_GATE_N, sign * 0.465, "m1", "m2")
         box(part, MET2, X_GATE_N - 0.15, sign * 0.465, X_GATE_N + 0.15, sign * Y_GN)
-        stack(part, X_GATE_N, sign * Y_GN, "m1", "m2")
-        box(part, MET1, X_GATE_N, sign * (Y_GN - 0.15), gate_n[0], sign * (Y_GN + 0.15))
-        stack(part, gate_n[0], sign * Y_GN, "m1", "m2")
+        box(part, MET2, X_GATE_N - 0.15, sign * (Y_GN - 0.15), gate_n[0] + 0.15, sign * (Y_GN + 0.15))
         stack(part, gate_n[0], gate_n[1], "m1", "m2")
-        box(part, MET2, gate_n[0] - 0.15, gate_n[1], gate_n[0] + 0.15, sign * 8.25)
-        stack(part, gate_n[0], sign * 8.25, "m2", "m3")
+        box(part, MET2, gate_n[0] - 0.15, gate_n[1], gate_n[0] + 0.15, sign * 7.8)
+        stack(part, gate_n[0], sign * 7.8, "m2", "m4")
+        box(part, MET4, gate_n[0] - 0.25, sign * 7.8, gate_n[0] + 0.25, sign * 9.5)
 
         # bias: nb on met1, pb on met3 over the nb isolator
         box(part, MET1, bias_n[0], bias_n[1] - 0.15, LINE_NB, bias_n[1] + 0.15)
@@ -480,9 +482,15 @@ def build():
     box(top, MET4, 3 * PITCH + LINE_V - 0.25, 2.0, right + 1.7, 3.0)
     stack(top, 3 * PITCH + LINE_V, 2.5, "m2", "m4")
 
-    # shield over the devices, tied to vss
-    box(top, MET5, -1.5, -7.8, right, 7.8)
-    stack(top, -0.7, 3.0, "m2", "m5")
+    # shield over the transistors and isolators, tied to vss
+    # It leaves the RF-node bars and crossings open: over them it put 3.6 fF
+    # from each of a and b to vss.
+    box(top, MET5, -1.5, -0.95, right, 0.95)
+    for index in range(4):
+        x = index * PITCH
+        for u0 in (X_ISO_P, X_ISO_N):
+            box(top, MET5, x + u0 - 0.3, -7.0, x + u0 + 3.6, 7.0)
+    stack(top, -0.7, 0.0, "m2", "m5")
     stack(top, -0.7, 0.0, "m1", "m2")
     return lib
 
