@@ -27,12 +27,12 @@ The table gives the placement of each part.
 | Rectifier PMOS pair (4/0.35) | axis, x 10.6 to 14.6 um | nwell on vout, the ring of the NMOS pocket |
 | Isolators | x 20.6 to 32.1 um, 1.5 to 7.1 um off the axis | each pair in its own nwell on nb or pb, 4.5 um from every deep nwell |
 | Cc (15.8 um) | 9.2 to 25 um off the axis | bottom plate joined to the rfp or rfn bus (met3) |
-| Cg (5 and 5.5 um) | x 19 to 31.5 um, 9.5 to 15 um off the axis | bottom plate on the gate node, as in the schematic |
+| Cg (5 and 5.5 um) | x 19 to 31.5 um, 9.5 to 15 um off the axis | top plate on the gate, bottom plate on the driving node (a or b) |
 | NMOS-gate photocells, hold capacitors | above the rfp bus | p+ in an nwell on the stage input |
 | PMOS-gate photocells, hold capacitors | below the rfn bus | n+ in pwell pockets of one deep-nwell strip tied to vrail |
 | v1 to v3 smoothing capacitors | beside the PMOS-gate photocells | bottom plates on a met3 vss bus |
 | vrail smoothing capacitor (31.6 um) | beyond stage 4 | |
-| Shield | met5 over the device band (y within 7.8 um), on vss | |
+| Shield | met5 over the transistors (within 0.95 um of the axis) and over each isolator, on vss | the RF-node bars and crossings are left open |
 
 Between two columns, three met2 lines (nb_k, pb_k and v_k) run the full height of the stage row,
 so each line is its own mirror image and both halves see the same wiring. A photocell junction is
@@ -55,7 +55,7 @@ The table gives the results of `signoff run signoff/rect_core.toml` on the commi
 | DRC | kit KLayout deck and Magic full rules | no violation |
 | LVS | Magic extraction, netgen | match, every device size within 1% |
 | pex | Magic, capacitance only | build/extracted/rect_core.spice |
-| rise_m10 | extracted core, tt, ss, ff | 0.80, 0.86 and 0.93 us (at most 1 us) |
+| rise_m10 | extracted core, tt, ss, ff | 0.74, 0.80 and 0.83 us (at most 1 us) |
 | Fault missing_cross_via | LVS | caught |
 
 Density and antenna rules are not run. The layout fault (tests/faults/missing_cross_via.patch)
@@ -69,17 +69,18 @@ It gives the wells' junctions as capacitors instead, which replace the ideal ele
 refuses: the isolator nwells to the substrate (cwell, about 17 fF on each nb and pb node with its
 wiring), the photocell pockets to their deep nwell (cpocket, 17 to 23 fF from each v_k to vrail)
 and the deep nwell to the substrate (the former ps2dn diode on vrail). The schematic therefore
-carries no wire load and no well capacitance, and is simulated without them.
+carries no wire load and no well capacitance, and is simulated without them. Its gate capacitors
+name the gate first, because the top plate is on the gate as drawn.
 
 The next table compares the extracted capacitance of one stage's nodes with the estimates that
 the schematic carried before the layout (build/extracted/rect_core.spice, stage 1).
 
 | Node | Estimate | Extracted, to vss | Extracted, total |
 |---|---|---|---|
-| rfp, rfn | 42 fF | 30 fF | 123 fF (89 fF of it across the four Cc) |
-| a, b | 4 fF | 8.5 fF | 40 fF |
-| gn1, gn2 | 1 fF | 4.1 fF | 10.3 fF |
-| gp1, gp2 | 1 fF | 2.6 fF | 9.4 fF |
+| rfp, rfn | 42 fF | 29 fF | 122 fF (89 fF of it across the four Cc) |
+| a, b | 4 fF | 6.6 fF | 39 fF |
+| gn1, gn2 | 1 fF | 3.2 fF | 8.5 fF |
+| gp1, gp2 | 1 fF | 1.7 fF | 7.9 fF |
 
 The extracted netlist simulated by both configurations is build/extracted/rect_core_pex.spice,
 which `make extracted` writes from Magic's netlist with rs_int=0 on the eight photocells (section
@@ -87,11 +88,11 @@ which `make extracted` writes from Magic's netlist with rs_int=0 on the eight ph
 
 | Corner | Extracted core | Schematic core | Command |
 |---|---|---|---|
-| tt | 0.80 us | 0.59 us | `signoff run signoff/rect_core.toml` |
-| ss, 0 C | 0.86 us | not run | `signoff run signoff/rect_core.toml` |
-| ff, 70 C | 0.93 us | not run | `signoff run signoff/rect_core.toml` |
-| tt, 70 C | 1.03 us | 0.70 us | `signoff sim signoff/sagharvest.toml rise_m10 --corner tt` |
-| ss, 70 C | 1.19 us | not run | `signoff sim signoff/sagharvest.toml rise_m10 --corner ss` |
+| tt | 0.74 us | 0.59 us | `signoff run signoff/rect_core.toml` |
+| ss, 0 C | 0.80 us | not run | `signoff run signoff/rect_core.toml` |
+| ff, 70 C | 0.83 us | not run | `signoff run signoff/rect_core.toml` |
+| tt, 70 C | 0.91 us | 0.70 us | `signoff sim signoff/sagharvest.toml rise_m10 --corner tt` |
+| ss, 70 C | 1.02 us | not run | `signoff sim signoff/sagharvest.toml rise_m10 --corner ss` |
 
 The schematic figures are from the same `signoff sim` command with `--schematic`. The ss and 70 C
 row is the locked rise_m10_ss_hot, and the extracted core misses it.
@@ -122,10 +123,11 @@ because the key must name an existing file.
 
 ### 5.4 rise_m10 at ss and 70 C on the extracted core
 
-On the extracted core the rail is at 0.94 V 1 us after RF on at ss and 70 C and passes 1.1 V
-only at 1.19 us, so the locked row rise_m10_ss_hot is missed. The deck of an earlier run (before
-the RF buses were narrowed, rail 0.92 V at 1 us) was rerun by hand with ngspice, with groups of
-extracted capacitors removed or scaled in a copy of its netlist. The table gives the results.
+The first drawn core passed 1.1 V only 1.19 us after RF on at ss and 70 C (rail 0.94 V at 1 us),
+against 0.70 us for the schematic core at tt and 70 C. Its gate nodes carried 10 fF each and its
+internal nodes 8.5 fF to vss, against estimates of 1 and 4 fF. The deck of that run was rerun by
+hand with ngspice, with groups of extracted capacitors removed or scaled in a copy of its netlist
+(an earlier netlist with 2 um RF buses, rail 0.92 V at 1 us). The table gives the results.
 
 | Netlist at ss, 70 C | t_rise | Rail at 1 us |
 |---|---|---|
@@ -137,18 +139,31 @@ extracted capacitors removed or scaled in a copy of its netlist. The table gives
 | gate-node capacitors, but those to a and b, at 0.6 times | 1.04 us | 1.06 V |
 | the same, and a and b to vss at 0.6 times | 0.93 us | 1.16 V |
 
-The loss is shared between the gate nodes (10 fF each against the 1 fF estimate, which lowers the
-Cg coupling ratio from about 0.83 to 0.76 with some 9 fF of gate capacitance) and the internal nodes a and b. The met5 shield adds 3.6 fF of
-the 8.5 fF from a to vss, and the gate routes pass 19 um of met1 beside the isolator wells. A 40%
-cut of both would meet the row. That needs shorter gate routes (the NMOS gate pad and its
-isolator are 19 um apart), the Cg bottom plate on the driving node instead of the gate, or a
-larger Cg, which changes a device size. The L-match of the benches was tuned on the schematic core
-and was not retuned on the extracted one. None of these was done, and the row stays open.
+Both the gate nodes and the internal nodes count, so three changes were made. The next table
+gives each one's figure from `signoff sim signoff/sagharvest.toml rise_m10 --corner ss`.
+
+| Change | Gate node gn1 (total, to vss) | Node a to vss | t_rise at ss, 70 C |
+|---|---|---|---|
+| first layout | 10.3 fF, 4.1 fF | 8.5 fF | 1.19 us |
+| met5 shield over the transistors and isolators only, not over the a and b wiring | 10.0 fF, 3.8 fF | 5.9 fF | 1.03 us |
+| Cg top plate on the gate, bottom plate on a or b | 9.1 fF, 3.2 fF | 6.7 fF | 1.025 us |
+| NMOS gate route on met2 instead of met1 | 8.5 fF, 3.2 fF | 6.6 fF | 1.022 us |
+
+The a and b bars were also tried on met4, away from the gate routes below them. That moved 0.1 fF
+of wrong-phase coupling off the gates and added 0.2 fF from a to vss, so the bars stay on met3.
+
+The row is still missed by 2%. What remains on each NMOS gate is mostly its 32 um route to its
+isolator and gate capacitor, which the 4.5 um spacing between an isolator's nwell and the
+stage's deep nwell sets. A hand run with the NMOS gates' capacitance to nodes other than a and b
+at 0.7 times gave 0.98 us, and the same on the PMOS gates 0.99 us. A stage with the isolators
+beside the gates, a larger Cg (a change of size) or an L-match retuned on the extracted core
+(the benches' match was tuned on the schematic) would close it. None of these was done.
 
 ### 5.5 pce_m15 on the extracted core
 
-`signoff sim signoff/sagharvest.toml pce_m15 --corner tt` on the extracted core gave PCE 11.8%
+`signoff sim signoff/sagharvest.toml pce_m15 --corner tt` on the first drawn core gave PCE 11.8%
 with 6.5% drift and a bias residual of 113 mV at tt, and 5.4% at 70 C. The steady-state procedure
 did not converge, so these are not steady figures. On the schematic core without wire loads, the
 same command with `--schematic` gave 19.0% with 3.8% drift and a 61 mV residual, also unconverged.
-The other conversion benches were not run on the extracted core.
+pce_m15 was not rerun on the final layout, and the other conversion benches were not run on the
+extracted core.
