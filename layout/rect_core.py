@@ -309,7 +309,7 @@ def stage(cell, index, x):
 
     for sign in (1, -1):
         # drains to the RF-node bar on met3
-        for xd, width in ((X_MN, 3.0), (X_MP, 4.0)):
+        for xd in (X_MN, X_MP):
             xc = xd + 1.5
             box(part, MET1, xc - 0.3, sign * 0.67, xc + 0.3, sign * 1.55)
             stack(part, xc, sign * 1.3, "m1", "m3")
