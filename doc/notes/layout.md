@@ -165,5 +165,6 @@ beside the gates, a larger Cg (a change of size) or an L-match retuned on the ex
 with 6.5% drift and a bias residual of 113 mV at tt, and 5.4% at 70 C. The steady-state procedure
 did not converge, so these are not steady figures. On the schematic core without wire loads, the
 same command with `--schematic` gave 19.0% with 3.8% drift and a 61 mV residual, also unconverged.
-pce_m15 was not rerun on the final layout, and the other conversion benches were not run on the
-extracted core.
+On the final layout the same command gave 17.4% with 4.4% drift and a 90 mV residual at tt, and
+9.4% with 1.6% drift and a 6.7 mV residual at tt and 70 C, again short of the 1% and 5 mV that a
+steady figure needs. The other conversion benches were not run on the extracted core.
