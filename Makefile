@@ -5,17 +5,32 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/sagharvest.toml
+CORE    := signoff/rect_core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tables test signoff check main crossings clean
+.PHONY: all tables layout extracted plot-layout test signoff check main crossings clean
 
-all: tables
+all: tables layout extracted
 
 # --------------------------------------------------------------------------
 # Generated inputs
 # --------------------------------------------------------------------------
 tables:
 	$(PYTHON) scripts/kit_tables.py --out build/tables
+
+# --------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/rect_core.py --out build/gds/rect_core.gds
+
+# Magic's netlist with rs_int=0 on the photocells, simulated in place of Magic's own
+extracted: layout
+	$(SIGNOFF) extract $(CORE) -D pex=
+	$(PYTHON) layout/pex_diodes.py build/extracted/rect_core.spice --out build/extracted/rect_core_pex.spice
+
+plot-layout: layout
+	$(PYTHON) layout/plot_layout.py build/gds/rect_core.gds --out doc/plots/rect_core_layout.png
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
@@ -25,6 +40,7 @@ test:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CORE) -j $(JOBS)
 
 check: all test signoff
 	@echo "signoff/pending:"

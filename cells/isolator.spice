@@ -10,6 +10,7 @@
 * xup has its source on the swinging gate node and conducts harder than xdown for the
 * same swing. It is made 3.6 times weaker in W/L, and the rectified currents then cancel
 * from -15 to -5 dBm. The body port is the substrate under the nwell and goes to vss.
+* The well's junction to the substrate is simulated from the extracted core only.
 .subckt isolator gate bias body
 
 * conducts with the gate below bias, 7.6 GOhm pair at tt and 70 MOhm at ff, 70 C
@@ -17,12 +18,5 @@ xdown  gate gate bias bias  sky130_fd_pr__pfet_01v8_lvt w=1    l=2 ad=0.29   as=
 
 * conducts with the gate above bias, source-driven, W/L 0.14 against 0.5
 xup    bias bias gate bias  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* nwell to substrate, about 4 x 2.5 um with its tap, as its junction capacitance
-* The kit has no nwell-to-substrate diode: its p+/nwell models leak 20 times a
-* well junction's current and stopped the transient at a forward-biased bias node.
-cwell  body bias  3f
-
-* no inner nets, so the stage carries the gate and bias wire loads
 
 .ends isolator
