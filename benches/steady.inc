@@ -15,7 +15,6 @@
 .param ncycles    = 200
 .param passes_max = 30
 .param balance    = 0
-.param vshunt     = 0.7
 
 .csparam period     = {period}
 .csparam rload      = {rload}
@@ -26,7 +25,6 @@
 .csparam passes_max = {passes_max}
 .csparam gate_start = {gate_start}
 .csparam balance    = {balance}
-.csparam vshunt     = {vshunt}
 
 * --------------------------------------------------------------------------
 * Start state
@@ -117,10 +115,7 @@ let topen      = 0
 let count      = 0
 let rail_last  = 0
 let rail_move  = 1
-let shunt_gate = vshunt
-let shunt_prev = 0
 let imbalance  = 0
-let imbalance_prev = 0
 let unbalanced = 0
 
 * --------------------------------------------------------------------------
@@ -145,9 +140,8 @@ foreach gate $gates
   let index = index + 1
 end
 
-* limiter benches: the shunt gate is held too, and moved until t_lim sits on vref
+* limiter benches: the shunt gate is held too, by the bench's servo
 if balance
-  alter v.xholdshunt.voffset dc = $&shunt_gate
   alter r.xholdshunt.rpull = 100k
 end
 
@@ -160,7 +154,8 @@ set tableplot = $curplot
 * Passes: move each held gate to where its isolator carries no DC
 * --------------------------------------------------------------------------
 * The shift that nulls the cycle-averaged table current over the last
-* carrier cycle is found by Newton steps. The pulls open once every shift
+* carrier cycle is found by Newton steps, and each gate moves by half of it:
+* a full move overshoots, because a gate's own level reshapes its swing. The pulls open once every shift
 * is under 2 mV, the rail has moved less than 0.5 mV over the pass and the
 * run is within trelease of tsettle. The evaluation at the end of the run
 * is the final residual.
@@ -229,7 +224,7 @@ while 1
     meas tran vref_now avg v(vref) from=$&tcycles
     let imbalance = tlim_now - vref_now
     let unbalanced = abs(imbalance) > 0.5m
-    echo "pass $&pass t_lim - vref $&imbalance V, shunt gate $&shunt_gate V"
+    echo "pass $&pass t_lim - vref $&imbalance V"
   end
 
   let tnow = time[length(time) - 1]
@@ -249,23 +244,10 @@ while 1
     end
     let index = 0
     foreach gate $gates
-      let offset[index] = offset[index] + shifts[index]
+      let offset[index] = offset[index] + 0.5*shifts[index]
       let value = offset[index]
       alter v.xhold{$gate}.voffset dc = $&value
       let index = index + 1
-    end
-    if unbalanced
-      let step = 0.05*imbalance/abs(imbalance)
-      if pass > 0 & abs(imbalance - imbalance_prev) > 1e-9
-        let step = -imbalance*(shunt_gate - shunt_prev)/(imbalance - imbalance_prev)
-      end
-      if abs(step) > 0.1
-        let step = 0.1*step/abs(step)
-      end
-      let shunt_prev = shunt_gate
-      let imbalance_prev = imbalance
-      let shunt_gate = shunt_gate + step
-      alter v.xholdshunt.voffset dc = $&shunt_gate
     end
     let pass = pass + 1
     let tnext = tnext + tpass
