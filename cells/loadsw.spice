@@ -8,9 +8,14 @@
 * Driver, pg to the switch gate and to the clamp
 * --------------------------------------------------------------------------
 
-* gate inverter drives about 1 pF of switch gate in well under 1 us
+* The gate is pulled down through 40 um of always-on channel, so the
+* switch closes on a Miller plateau and vsw charges in about a microsecond.
+* A hard pull dumps the vsw load onto the rail at once and dips it by about
+* 9%. The long devices hang off the rail, not pg, to keep pg's load small.
 xmp_gate    gate   pg     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_gate    gate   pg     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_gate    gate   pg     limit1 vss    sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_limit1  limit1 vdd    limit2 vss    sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmn_limit2  limit2 vdd    vss    vss    sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * clamp inverter
 xmp_clampdrv pgb   pg     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -42,9 +42,17 @@ xmn_sink    stage2 nbias  vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 
 * Output gating, pg = NOT stage2 AND ref_ok
 * --------------------------------------------------------------------------
 
+* stage2 is inverted by a Schmitt trigger. stage2 slews on 10 nA while
+* pg toggles in nanoseconds, so a plain inverter let the tap swap and the
+* switch's rail step flip it back and pg bounced.
+xmp_inv1    inv_p  stage2 vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_inv2    above  stage2 inv_p  vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_invfb   inv_p  above  vss    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_inv2    above  stage2 inv_n  vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_inv1    inv_n  stage2 vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_invfb   inv_n  above  vdd    vss    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * NAND of ref_ok and the inverted stage2
-xmp_inv     above  stage2 vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_inv     above  stage2 vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 xmp_nand1   pgb    above  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_nand2   pgb    ref_ok vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,6 +73,8 @@ cwire_mirror mirror vss  2f
 cwire_stage1 stage1 vss  2f
 cwire_stage2 stage2 vss  2f
 cwire_above  above  vss  2f
+cwire_inv_p  inv_p  vss  1f
+cwire_inv_n  inv_n  vss  1f
 cwire_pgb    pgb    vss  3f
 cwire_pg     pg     vss  5f
 

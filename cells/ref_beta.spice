@@ -5,29 +5,42 @@
 .subckt ref_beta vdd vss vref nbias ref_ok
 
 * --------------------------------------------------------------------------
-* PMOS mirror, 18 um2 units, W/L 0.5
+* PMOS mirror, 8 um2 units, W/L 0.5, source degenerated
 * --------------------------------------------------------------------------
 
-* The mirror gates load gp, which settles on C/gm at the nominal current,
-* so the units are smaller than matching alone would ask. Every copy keeps
-* the 6 um length, because shorter copies carry up to 20% more current.
+* Every unit has 6.8 MOhm of res_high_po in its source, as long as the core
+* resistor, so each drops the core's 70 mV. That cuts the current error of
+* a threshold offset by about three without adding gate capacitance on gp.
+* The resistor bodies are tied to the rail, so a rail edge does not reach
+* the sources through them.
 
 * core pair
-xmp_left    n1     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp_right   gp     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp_left    n1     gp     s_left   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_right   gp     gp     s_right  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr_left     vdd    s_left   vdd    sky130_fd_pr__res_high_po w=0.35 l=6800
+xr_right    vdd    s_right  vdd    sky130_fd_pr__res_high_po w=0.35 l=6800
 
-* vref injection, twice the unit current
-xmp_ref1    vref   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp_ref2    vref   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* vref injection, four times the unit current
+xmp_ref1    vref   gp     s_ref1   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_ref2    vref   gp     s_ref2   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_ref3    vref   gp     s_ref3   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_ref4    vref   gp     s_ref4   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr_ref1     vdd    s_ref1   vdd    sky130_fd_pr__res_high_po w=0.35 l=6800
+xr_ref2     vdd    s_ref2   vdd    sky130_fd_pr__res_high_po w=0.35 l=6800
+xr_ref3     vdd    s_ref3   vdd    sky130_fd_pr__res_high_po w=0.35 l=6800
+xr_ref4     vdd    s_ref4   vdd    sky130_fd_pr__res_high_po w=0.35 l=6800
 
-* half current to the CTAT diode of the vref network
-xmp_diode   dvgs   gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* unit current to the CTAT diode of the vref network
+xmp_diode   dvgs   gp     s_diode  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr_diode    vdd    s_diode  vdd    sky130_fd_pr__res_high_po w=0.35 l=6800
 
 * unit current to the nbias diode
-xmp_bias    nbias  gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp_bias    nbias  gp     s_bias   vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr_bias     vdd    s_bias   vdd    sky130_fd_pr__res_high_po w=0.35 l=6800
 
 * quarter current to the ref_ok detector
-xmp_sense   sense  gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.75 l=6 ad=0.218 as=0.218 pd=2.08 ps=2.08
+xmp_sense   sense  gp     s_sense  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr_sense    vdd    s_sense  vdd    sky130_fd_pr__res_high_po w=0.35 l=27200
 
 * --------------------------------------------------------------------------
 * NMOS pair, ratio 8, 10 um2 units
@@ -48,9 +61,11 @@ xmn_right8  gp     n1     src    vss    sky130_fd_pr__nfet_01v8 w=2.83 l=3.54 ad
 * Reference resistor and vref summing network (res_high_po, one type)
 * --------------------------------------------------------------------------
 
-* Every resistor is a chain of 850 um units. The units match the ratios
-* and spread the body capacitance along the chain, where a single long
-* device puts half of it on vref.
+* The core and summing resistors are chains of units, which match the
+* ratios and spread the body capacitance along the chain, where a single
+* long device puts half of it on vref. The summing network uses 425 um
+* units and twice the current of an 850 um network, because its body
+* capacitance sets the settling of vref after start-up.
 
 * degeneration, 8 units, sets 10 nA from about 70 mV
 xr_core01     src        core_01    vss    sky130_fd_pr__res_high_po w=0.35 l=850
@@ -64,50 +79,52 @@ xr_core08     core_07    vss        vss    sky130_fd_pr__res_high_po w=0.35 l=85
 
 * vref sums a share of the CTAT diode voltage and the PTAT injection
 * upper leg, 9 units
-xr_top01      vref       top_01     vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_top02      top_01     top_02     vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_top03      top_02     top_03     vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_top04      top_03     top_04     vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_top05      top_04     top_05     vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_top06      top_05     top_06     vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_top07      top_06     top_07     vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_top08      top_07     top_08     vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_top09      top_08     dvgs       vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_top01      vref       top_01     vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_top02      top_01     top_02     vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_top03      top_02     top_03     vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_top04      top_03     top_04     vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_top05      top_04     top_05     vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_top06      top_05     top_06     vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_top07      top_06     top_07     vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_top08      top_07     top_08     vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_top09      top_08     dvgs       vss    sky130_fd_pr__res_high_po w=0.35 l=425
 
 * lower leg, 30 units
-xr_bottom01   vref       bottom_01  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom02   bottom_01  bottom_02  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom03   bottom_02  bottom_03  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom04   bottom_03  bottom_04  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom05   bottom_04  bottom_05  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom06   bottom_05  bottom_06  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom07   bottom_06  bottom_07  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom08   bottom_07  bottom_08  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom09   bottom_08  bottom_09  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom10   bottom_09  bottom_10  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom11   bottom_10  bottom_11  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom12   bottom_11  bottom_12  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom13   bottom_12  bottom_13  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom14   bottom_13  bottom_14  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom15   bottom_14  bottom_15  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom16   bottom_15  bottom_16  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom17   bottom_16  bottom_17  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom18   bottom_17  bottom_18  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom19   bottom_18  bottom_19  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom20   bottom_19  bottom_20  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom21   bottom_20  bottom_21  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom22   bottom_21  bottom_22  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom23   bottom_22  bottom_23  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom24   bottom_23  bottom_24  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom25   bottom_24  bottom_25  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom26   bottom_25  bottom_26  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom27   bottom_26  bottom_27  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom28   bottom_27  bottom_28  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom29   bottom_28  bottom_29  vss    sky130_fd_pr__res_high_po w=0.35 l=850
-xr_bottom30   bottom_29  vss        vss    sky130_fd_pr__res_high_po w=0.35 l=850
+xr_bottom01   vref       bottom_01  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom02   bottom_01  bottom_02  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom03   bottom_02  bottom_03  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom04   bottom_03  bottom_04  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom05   bottom_04  bottom_05  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom06   bottom_05  bottom_06  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom07   bottom_06  bottom_07  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom08   bottom_07  bottom_08  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom09   bottom_08  bottom_09  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom10   bottom_09  bottom_10  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom11   bottom_10  bottom_11  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom12   bottom_11  bottom_12  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom13   bottom_12  bottom_13  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom14   bottom_13  bottom_14  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom15   bottom_14  bottom_15  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom16   bottom_15  bottom_16  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom17   bottom_16  bottom_17  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom18   bottom_17  bottom_18  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom19   bottom_18  bottom_19  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom20   bottom_19  bottom_20  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom21   bottom_20  bottom_21  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom22   bottom_21  bottom_22  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom23   bottom_22  bottom_23  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom24   bottom_23  bottom_24  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom25   bottom_24  bottom_25  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom26   bottom_25  bottom_26  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom27   bottom_26  bottom_27  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom28   bottom_27  bottom_28  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom29   bottom_28  bottom_29  vss    sky130_fd_pr__res_high_po w=0.35 l=425
+xr_bottom30   bottom_29  vss        vss    sky130_fd_pr__res_high_po w=0.35 l=425
 
-* CTAT diode, kept off the core so that no third operating point exists
-xmn_diode   dvgs   dvgs   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CTAT diode, two units at the unit current, kept off the core so that no
+* third operating point exists
+xmn_diode1  dvgs   dvgs   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_diode2  dvgs   dvgs   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --------------------------------------------------------------------------
 * Bias output
@@ -124,10 +141,11 @@ xmn_bias    nbias  nbias  vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 
 xmp_leak    kick   vdd    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xck         vdd    kick          sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* The injection stops on vref itself, near 0.4 V, so vref is close to its
-* final value when it ends. A stop on the core current came too early at
-* the 0.8 V rail and left vref to creep up on its own time constant.
-xmn_stop    kick   vref   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The injection stops on vref itself, so vref is close to its final value
+* when it ends. The stop is weak, because the four injection copies bring
+* vref up before the core current has built up, and a strong stop ended
+* the kick with the core near a third of its current at ss.
+xmn_stop    kick   vref   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * injector on the PMOS gate, degenerated by 2.6 MOhm so that the current
 * grows about linearly with the rail and does not overdrive gp at 1.9 V
