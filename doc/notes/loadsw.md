@@ -47,13 +47,13 @@ samples at each corner) and the whole chain as given below the table.
 |---|---|---|---|
 | pg_ramp t_close_us (limit 0 to 20) | 5.47 | 7.27 | 4.48 |
 | pg_dc hyst_mv, least and greatest of 30 samples (limit 50 to 150) | 110.0 to 119.2 | 117.5 to 123.2 | 104.0 to 113.0 |
-| main t_on_us (limit 21) | 5.08 | MAINSS_ON | 10.04 |
-| main t_pg_us | 4.91 | MAINSS_PG | 9.93 |
-| main vrail_peak_v (limit 1.9) | 1.457 | MAINSS_PK | 1.244 |
+| main t_on_us (limit 21) | 5.08 | 4.64 | 10.04 |
+| main t_pg_us | 4.91 | 4.48 | 9.93 |
+| main vrail_peak_v (limit 1.9) | 1.457 | 1.550 | 1.244 |
 
 The main figures come from `signoff sim signoff/sagharvest.toml main --corner tt`, `--corner ss` and
 `--corner ff`. The former design gave 5.4, 6.2 and 4.8 us in pg_ramp and 2.12, 2.29 and 2.90 us in
-main (README results). The whole chain now takes 3 to 7 us longer to its switched rail. Almost all of
+main (README results). The whole chain now takes 2 to 7 us longer to its switched rail. Almost all of
 it is pg, not the switch (vsw follows pg by 0.1 to 0.2 us in main), because the larger vref overshoot
 of the present reference (section 5 of doc/notes/ref_beta.md) holds the comparator below its
 threshold for longer.

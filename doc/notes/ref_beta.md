@@ -27,8 +27,9 @@ of its current.
 The table gives the figures of the present design from the schematic. pg_dc and ref_start come from
 `signoff sim signoff/sagharvest.toml pg_dc ref_start --samples 30` (each corner's nominal run and its
 30 samples), pg_ramp, ref_dip and ref_slow from `signoff sim signoff/sagharvest.toml pg_ramp ref_dip
-ref_slow --corner tt,ss,ff`, and iq from `signoff sim signoff/sagharvest.toml iq`. Every value was
-read from that corner's own run log.
+ref_slow --corner tt,ss,ff`, and iq from `signoff sim signoff/sagharvest.toml iq`. Single values were
+read from that corner's own run log, the sigma from the mismatch line that the command prints for
+each corner, and the 3-sigma bound from spec/values.csv of the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
