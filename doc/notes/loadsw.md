@@ -54,9 +54,9 @@ samples at each corner) and the whole chain as given below the table.
 The main figures come from `signoff sim signoff/sagharvest.toml main --corner tt`, `--corner ss` and
 `--corner ff`. The former design gave 5.4, 6.2 and 4.8 us in pg_ramp and 2.12, 2.29 and 2.90 us in
 main (README results). The whole chain now takes 2 to 7 us longer to its switched rail. Almost all of
-it is pg, not the switch (vsw follows pg by 0.1 to 0.2 us in main), because the larger vref overshoot
-of the present reference (section 5 of doc/notes/ref_beta.md) holds the comparator below its
-threshold for longer.
+it is pg, not the switch (vsw follows pg by 0.1 to 0.2 us in main). The likely cause is the larger
+vref overshoot of the present reference (section 5 of doc/notes/ref_beta.md), which holds the
+comparator below its threshold for longer; vref was not saved in these runs, so this is not shown.
 
 The on-resistance was not rerun. The switch device is unchanged and its gate still settles at vss,
 so the figure above (about 85 Ohm at ss and 0 C and 1.1 V, scratch ngspice runs of the device at
