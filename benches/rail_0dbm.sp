@@ -33,13 +33,4 @@ xdivider  vrail 0 t_lim t_on t_off            divider
 xlimiter  vrail 0 vref t_lim nbias ref_ok     limiter
 rload     vrail 0 {rload}
 
-* Shunt gate held by a bench servo while the core settles
-* The servo integrates t_lim - vref at about 1 V/us per volt, so the gate
-* reaches its balance in a few passes instead of the OTA's milliseconds.
-gservo      0 servo  t_lim vref  1m
-cservo      servo 0  1n
-xholdshunt  xlimiter.gate servo  pull
-.ic v(servo)=0.75
-
 .include steady.inc
-.param balance = 1

@@ -14,7 +14,6 @@
 .param trelease   = 0.2u
 .param ncycles    = 200
 .param passes_max = 30
-.param balance    = 0
 
 .csparam period     = {period}
 .csparam rload      = {rload}
@@ -24,7 +23,6 @@
 .csparam ncycles    = {ncycles}
 .csparam passes_max = {passes_max}
 .csparam gate_start = {gate_start}
-.csparam balance    = {balance}
 
 * --------------------------------------------------------------------------
 * Start state
@@ -115,8 +113,6 @@ let topen      = 0
 let count      = 0
 let rail_last  = 0
 let rail_move  = 1
-let imbalance  = 0
-let unbalanced = 0
 
 * --------------------------------------------------------------------------
 * Open-circuit photocells, RF off, pulls open
@@ -140,11 +136,6 @@ foreach gate $gates
   let index = index + 1
 end
 
-* limiter benches: the shunt gate is held too, by the bench's servo
-if balance
-  alter r.xholdshunt.rpull = 100k
-end
-
 dc vtable $&from 0.8 $&spacing
 let isotable = -i(vtable)
 let count = length(isotable) - 2
@@ -154,11 +145,11 @@ set tableplot = $curplot
 * Passes: move each held gate to where its isolator carries no DC
 * --------------------------------------------------------------------------
 * The shift that nulls the cycle-averaged table current over the last
-* carrier cycle is found by Newton steps, and each gate moves by half of it:
-* a full move overshoots, because a gate's own level reshapes its swing. The pulls open once every shift
-* is under 2 mV, the rail has moved less than 0.5 mV over the pass and the
-* run is within trelease of tsettle. The evaluation at the end of the run
-* is the final residual.
+* carrier cycle is found by Newton steps, and each gate moves by half of it,
+* because a full move overshoots as a gate's own level reshapes its swing.
+* The pulls open once every shift is under 2 mV, the rail has moved less
+* than 0.5 mV over the pass and the run is within trelease of tsettle. The
+* evaluation at the end of the run is the final residual.
 stop when time > $&tnext
 tran $&tstep $&tlimit 0 $&tstep
 set steadyplot = $curplot
@@ -218,22 +209,10 @@ while 1
     break
   end
 
-  let unbalanced = 0
-  if balance
-    meas tran tlim_now avg v(t_lim) from=$&tcycles
-    meas tran vref_now avg v(vref) from=$&tcycles
-    let imbalance = tlim_now - vref_now
-    let unbalanced = abs(imbalance) > 0.5m
-    echo "pass $&pass t_lim - vref $&imbalance V"
-  end
-
   let tnow = time[length(time) - 1]
-  if gate_residual < 2m & rail_move < 0.5m & tnow > tsettle - trelease & unbalanced < 0.5
+  if gate_residual < 2m & rail_move < 0.5m & tnow > tsettle - trelease
     foreach pulled $cells $gates
       alter r.xhold{$pulled}.rpull = 1e15
-    end
-    if balance
-      alter r.xholdshunt.rpull = 1e15
     end
     let released = 1
     let topen = tnow
@@ -306,12 +285,6 @@ if released
   let pce_pct   = 100*vsquare_avg/rload/pav
   let drift_pct = 100*abs(drift_end - drift_start)/drift_end
   print pce_pct vrail_v vrail_max_v drift_pct
-  if balance
-    let tlim_error = v(t_lim) - v(vref)
-    meas tran tlim_error_avg avg tlim_error from=$&tmeasure to=$&tnext
-    let tlim_error_mv = 1000*tlim_error_avg
-    print tlim_error_mv
-  end
 else
   echo "steady state not reached in $&pass passes"
 end
