@@ -38,10 +38,9 @@ rload  vrail 0 {rload}
 * --------------------------------------------------------------------------
 .control
 setplot $steadyplot
-linearize v(srcp) v(srcn) v(mp) v(mn) v(lxp) v(rfp) v(rfn)
-let count   = length(time)
-let first   = count - 1 - 64*ncycles
-let last    = count - 2
+let points  = length(time)
+let opening = points - 1 - 64*ncycles
+let closing = points - 2
 let phase   = 2*pi*frf*time
 let vdiff   = v(mp) - v(mn)
 let idiff   = (v(srcp) - v(mp))/50
@@ -49,10 +48,10 @@ let vcos    = vdiff*cos(phase)
 let vsin    = vdiff*sin(phase)
 let icos    = idiff*cos(phase)
 let isin    = idiff*sin(phase)
-let vre     = 2*mean(vcos[first,last])
-let vim     = 2*mean(vsin[first,last])
-let ire     = 2*mean(icos[first,last])
-let iim     = 2*mean(isin[first,last])
+let vre     = 2*mean(vcos[opening,closing])
+let vim     = 2*mean(vsin[opening,closing])
+let ire     = 2*mean(icos[opening,closing])
+let iim     = 2*mean(isin[opening,closing])
 let isq     = ire*ire + iim*iim
 let zre     = (vre*ire + vim*iim)/isq
 let zim     = (vre*iim - vim*ire)/isq
@@ -68,10 +67,10 @@ let ccos    = cdiff*cos(phase)
 let csin    = cdiff*sin(phase)
 let kcos    = kdiff*cos(phase)
 let ksin    = kdiff*sin(phase)
-let cre     = 2*mean(ccos[first,last])
-let cim     = 2*mean(csin[first,last])
-let kre     = 2*mean(kcos[first,last])
-let kim     = 2*mean(ksin[first,last])
+let cre     = 2*mean(ccos[opening,closing])
+let cim     = 2*mean(csin[opening,closing])
+let kre     = 2*mean(kcos[opening,closing])
+let kim     = 2*mean(ksin[opening,closing])
 let omega   = 2*pi*frf
 let kre     = kre - omega*cshunt*cim
 let kim     = kim + omega*cshunt*cre
