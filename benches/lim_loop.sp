@@ -21,12 +21,20 @@ cwire_tap tap   bot     5f
 .ends tapstring
 
 * --------------------------------------------------------------------------
-* Rail: rectifier Norton equivalent, 10 kOhm, and the storage capacitor
+* Rail: rectifier Norton equivalent and the storage capacitor
 * --------------------------------------------------------------------------
 
 * Tian's two injections need two runs. Two identical copies, one per
 * injection, give both in one AC analysis.
 .param inorton=260u crail=5p
+
+* Output resistance of the rectifier core against the current that it
+* delivers at a 1.65 V rail, rnorton = rlaw*(ilaw/I)^alaw, fitted within 3 %
+* to rect_norton at tt at -15, -10, -5 and 0 dBm, two loads each
+.param rlaw = 264k  ilaw = 21u  alaw = 0.235
+.csparam rlaw = {rlaw}
+.csparam ilaw = {ilaw}
+.csparam alaw = {alaw}
 
 * voltage-injection copy
 inortv   0       railv   {inorton}
@@ -73,32 +81,43 @@ alter rnortv = 10k
 * ------------------------------------------------------------------------
 * Onset rail, from a run with 100 uA in the shunt
 * ------------------------------------------------------------------------
-alter inortv = 260u
-alter inorti = 260u
+let rnow = rlaw*(ilaw/100u)^alaw
+alter rnortv = rnow
+alter rnorti = rnow
+let inew = 1.65/rnow + 100u
+alter inortv = inew
+alter inorti = inew
 op
 setplot const
 let vonset = op1.v(railv)
 destroy all
 
 * ------------------------------------------------------------------------
-* Grid: shunt current 1 uA to 1 mA and rail capacitance 5 pF to 1 uF,
+* Grid: shunt current 0.1 uA to 1 mA and rail capacitance 5 pF to 1 uF,
 * three points a decade each
 * ------------------------------------------------------------------------
 let pm_deg = 1000
 let pm_crail_pf = 0
 let pm_ishunt_ua = 0
 let pm_fc_hz = 0
+let pm_rnorton_k = 0
 let pm_points = 0
 let ishunt_min_ua = 1e6
 let ishunt_max_ua = 0
 let k = 0
-while k < 10
-  let itarget = 1e-6*10^(k/3)
+while k < 13
+  let itarget = 1e-7*10^(k/3)
+
+  * Norton resistance from the law at the delivered current, which adds
+  * the reference and divider currents to the shunt's
+  let rnow = rlaw*(ilaw/(itarget + 110n))^alaw
+  alter rnortv = rnow
+  alter rnorti = rnow
 
   * Norton current for the target, corrected from the limiter current drawn
-  let inew = vonset/10k + 60n + itarget
+  let inew = vonset/rnow + 60n + itarget
   let pass = 0
-  while pass < 2
+  while pass < 4
     alter inortv = inew
     alter inorti = inew
     op
@@ -158,6 +177,7 @@ while k < 10
       let pm_crail_pf = cnow*1e12
       let pm_ishunt_ua = ishunt*1e6
       let pm_fc_hz = ac1.fcrun
+      let pm_rnorton_k = rnow/1k
     end
     destroy all
     let m = m + 1
@@ -168,6 +188,6 @@ end
 let vrail_onset_v = vonset
 print limiter_iq_na limiter_i1v6_na vrail_onset_v
 print ishunt_min_ua ishunt_max_ua
-print pm_deg pm_crail_pf pm_ishunt_ua pm_fc_hz pm_points
+print pm_deg pm_crail_pf pm_ishunt_ua pm_fc_hz pm_rnorton_k pm_points
 .endc
 .end

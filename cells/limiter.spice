@@ -63,35 +63,42 @@ xload2   gate  n3     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  
 * The tap-side twin half is compared with twice the vref-side half. Once
 * the rail is about 80 mV below the limit, dmp rises and the shunt gate is
 * pulled down, so the lead capacitor cannot lift it while the rail climbs.
-* The pull-down is long and gives a few microamperes. A stronger one left the
-* gate near 0 V when it let go, and the rail then rose a shunt threshold
-* above the limit before the lead capacitor turned the shunt back on.
+* The switch is short to keep dmp light, so that it lets go soon after the
+* rail passes the threshold. The 2.9 MOhm in series keeps the pull-down to
+* about 0.2 uA, so the rail walks up at about 20 mV/us after the hand-over.
+* A 0.42/10 um device on dmp gave 0.1 V/us and a dmp five times slower, and
+* the rail ran 0.2 V past the limit before the pull-down let go.
 xdrd     dref  dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdrm1    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdrm2    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xawu     gate  dmp    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=10   ad=0.12  as=0.12  pd=1.42  ps=1.42
+xawu     awmid dmp    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xrawu    gate  awmid  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=500
 
 * --------------------------------------------------------------------------
 * Over-limit pull-up
 * --------------------------------------------------------------------------
 
-* The vref-side twin half is compared with twice the tap-side half, so
-* high rises once the rail is some 5 % above the limit. The threshold
+* The vref-side twin half is compared with 1.5 times the tap-side half, so
+* high rises once the rail is about 3 % above the limit. The threshold
 * follows vref and the tap like the loop itself. The pull-up then lifts the
 * gate against the lead capacitor when the rail climbs after the hand-over,
 * which the OTA's 50 pA cannot do.
-xdtd     dtap  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdtd1    dtap  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdtd2    dtap  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdtm1    high  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdtm2    high  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdtm3    high  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * high held low while ref_ok is low, when it has no current of its own
 xhoff    high  okb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * NMOS follower from the rail, off until high is a threshold above the
-* shunt gate. It cannot lift the gate past high less that threshold, and
-* the long device keeps its current to some hundreds of nanoamperes. An inverter and a PMOS
-* pull-up in its place left the operating point of lim_loop unsolved at ss.
-xhpull   vdd   high   gate  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* shunt gate. It cannot lift the gate past high less that threshold. The
+* follower is short to keep high light, and the long PMOS above it holds its
+* current to some hundreds of nanoamperes. An inverter and a PMOS pull-up in
+* its place left the operating point of lim_loop unsolved at ss.
+xhlim    hpmid okb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xhpull   hpmid high   gate  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * --------------------------------------------------------------------------
 * Shunt
@@ -169,5 +176,7 @@ cwire_lead  lead  vss  2f
 cwire_hmid  hmid  vss  2f
 cwire_dtap  dtap  vss  2f
 cwire_high  high  vss  3f
+cwire_awmid awmid vss  1f
+cwire_hpmid hpmid vss  1f
 
 .ends limiter

@@ -1,0 +1,40 @@
+* lim_dc: limiter rail with 1 mA into the shunt, operating point
+* ==========================================================================
+* lim_dc.sp  limiter rail at 1 mA of shunt current
+* ==========================================================================
+
+.include ../cells/ref_beta.spice
+.include ../cells/divider.spice
+.include ../cells/limiter.spice
+
+* --------------------------------------------------------------------------
+* Rail fed by 1 mA after a 10 us ramp, 10 pF on the rail
+* --------------------------------------------------------------------------
+isupply   0     vrail  pwl(0 0 10u 1m)
+crail     vrail 0      10p
+
+xref      vrail 0 vref nbias ref_ok           ref_beta
+xdivider  vrail 0 t_lim t_on t_off            divider
+xlimiter  vrail 0 vref t_lim nbias ref_ok     limiter
+cwire_vref    vref    0  5f
+cwire_nbias   nbias   0  5f
+cwire_ref_ok  ref_ok  0  3f
+cwire_t_lim   t_lim   0  3f
+
+.control
+set noaskquit
+save vrail vref ref_ok t_lim xlimiter.gate
+
+* An operating point at 1 mA, alone or at the end of a DC sweep, runs the
+* res_xhigh_po body model out of range in some samples, so the rail is
+* reached by a ramp and read after 45 us of hold.
+tran 50n 60u 0 50n
+meas tran vrail_v    avg v(vrail)          from=55u to=60u
+meas tran vref_v     avg v(vref)           from=55u to=60u
+meas tran ref_ok_v   avg v(ref_ok)         from=55u to=60u
+meas tran gate_v     avg v(xlimiter.gate)  from=55u to=60u
+meas tran tap_v      avg v(t_lim)          from=55u to=60u
+let tap_offset_mv = 1000*(tap_v - vref_v)
+print vrail_v vref_v ref_ok_v tap_offset_mv gate_v
+.endc
+.end
