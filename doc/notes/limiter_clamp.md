@@ -162,3 +162,31 @@ diode stack was not worked on.
 
 A full fix needs the limit right from the start, which is a matter of vref's overshoot, or a
 comparison with more current than the OTA's tail, so that the pull-up acts within a microsecond.
+
+## Fourth attempt: the rail after the hand-over
+
+benches/chain_settle.sp now runs the scratch chain of the third attempt under signoff, on Norton
+fits of the rectifier core and for 40 us (chain_settle.md). On the third attempt's limiter it gave
+a rail of 1.917 V at tt and -10 dBm, and a step copy on the -15 dBm fit reached 2.163 V at tt and
+2.139 V at ss before any step. The anti-windup's comparison node dmp drove the 0.42/10 um
+pull-down's 36 fF gate with a few nanoamperes, so the pull-down went on emptying the gate for some
+3 to 5 us after the rail had passed the threshold.
+
+The pull-down is now a 0.42/0.5 um switch on dmp with 2.9 MOhm of res_xhigh_po in series, about
+0.2 uA, and the rail walks up at about 20 mV/us after the hand-over. A 0.5 MOhm resistor gave
+1.908 and 1.923 V at tt, and two 0.42/20 um devices in series gave 1.956 V, so the walk rate sets
+the overshoot. A series stack of five long NMOS, whose inner nodes float at 0 V, left the operating
+point at ss unsolved. The over-limit pull-up compares with 1.5 times the tap-side current instead
+of twice, so it trips about 3 % above the limit, and its follower is 0.42/0.5 um under a 0.42/4 um
+PMOS that is on once ref_ok is high.
+
+The table gives chain_settle from `signoff sim signoff/sagharvest.toml chain_settle --corner C`
+on the schematic.
+
+| Figure (limit 1.9 V) | tt | ss | ff |
+|---|---|---|---|
+| vrail_peak_v | 1.699 | 1.879 | 1.669 |
+| step_peak_v | 1.694 | 1.752 | 1.524 |
+
+The price is a slow walk to the limit at ff, about 25 us from the clamp's 1.2 V at -10 dBm. The
+diode-stack threshold spread and clamp_gating were not worked on.

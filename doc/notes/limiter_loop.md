@@ -68,3 +68,49 @@ worst at 1 uF and about 4.7 uA. The quiescent current at a 1.2 V rail is 19.7 nA
 at ss (22.3 and 18.0 nA at 1.6 V), and 33.9 nA at ff, where the row does not apply. A PMOS pull-up
 behind an inverter in place of the follower left 18 operating points of lim_loop unsolved at ss
 and gave a margin of 9 to 29 degrees.
+
+## Fourth attempt: the rectifier's own plant
+
+lim_loop now takes the Norton resistance at each grid point from a law fitted to the schematic core
+at tt, R = 264 kOhm x (21 uA / I)^0.235, where I is the current that the core delivers at a 1.65 V
+rail. The law meets the four fits of chain_settle.md (327, 264, 223 and 175 kOhm at 7.7, 22, 50 and
+104 uA) within 3 %, and it is extrapolated below 7.7 uA and above 104 uA. The grid runs from 0.1 uA
+to 1 mA of shunt current, three points a decade, and the Norton current is corrected in four passes
+instead of two. The table gives the worst point from `signoff sim signoff/sagharvest.toml lim_loop
+--corner C` on the schematic.
+
+| Corner | pm_deg (limit 45) | Rail capacitance | Shunt current | Resistance | Crossover |
+|---|---|---|---|---|---|
+| tt | 22.3 | 1 uF | 0.46 uA | 615 kOhm | 8.9 Hz |
+| ss | 23.0 | 1 uF | 0.46 uA | 615 kOhm | 7.4 Hz |
+| ff | 22.1 | 1 uF | 1.0 uA | 527 kOhm | 16 Hz |
+
+The row misses at every corner. With the source resistance far above 1/gm of the shunt, the rail
+pole lies at the shunt's gm over the rail capacitance, and the lead zero lies at the OTA's 1 nS
+times the tap ratio over 10 pF, about 29 rad/s. At 1 uF the pole falls below the zero once the
+shunt carries less than about 1 uA, and the margin falls towards 20 degrees. The 10 kOhm source of
+the earlier grid kept the pole above 100 rad/s and hid this. A fix needs the zero some ten times
+lower (a lead capacitor near 100 pF or an OTA of 0.1 nS, which is leakage at ff) or a
+transconductance that follows the shunt current. The same grid on the third attempt's limiter at tt
+gave 13.6 degrees, with some points where the shunt current did not converge. At tt the lowest grid
+point ends below its target (ishunt_min_ua of 0.0001), because the rail sits just under the onset
+there. limiter_iq is 19.7 nA at tt, unchanged.
+
+## Rail under mismatch
+
+benches/lim_dc.sp feeds 1 mA into a rail that carries the limiter, divider and reference alone,
+ramped in over 10 us, and reads the rail from 55 to 60 us. An operating point at 1 mA, alone or at
+the end of a DC sweep, ran the res_xhigh_po body model out of range in 1 to 12 of 30 samples, so
+the bench holds a transient instead. In that time the rail is held by the lead capacitor and the
+over-limit pull-up rather than by the OTA, so it reads some tens of millivolts above the final
+rail. The table gives `signoff sim signoff/sagharvest.toml lim_dc --corner tt,ss,ff --samples 30`
+on the schematic (row lim_dc_rail, at most 1.9 V).
+
+| Corner | Highest rail | Sample | Lowest rail | vref over the samples |
+|---|---|---|---|---|
+| tt | 1.853 V | 26 | 1.681 V | 0.451 to 0.537 V |
+| ss | 1.902 V | 24 | 1.811 V | 0.458 to 0.545 V |
+| ff | 1.841 V | 26 | 1.595 V | 0.445 to 0.529 V |
+
+The row misses by 2 mV at ss. vref's spread of about 19 mV (one sigma) over the samples is 65 mV at
+the rail, and at ss the tap stays up to 99 mV above vref within the 60 us.
