@@ -190,3 +190,8 @@ on the schematic.
 
 The price is a slow walk to the limit at ff, about 25 us from the clamp's 1.2 V at -10 dBm. The
 diode-stack threshold spread and clamp_gating were not worked on.
+
+clamp_step from `signoff sim signoff/sagharvest.toml clamp_step --corner tt,ss,ff` on the
+schematic gives a peak of 1.647, 1.867 and 1.438 V at tt, ss and ff, a final rail of 1.614, 1.717
+and 1.342 V, and a pre-ok shunt current of 0.034, 0.035 and 147 uA, so clamp_gating still fails
+at ff. The lower final rail at ff is the slower walk to the limit after the hand-over.
