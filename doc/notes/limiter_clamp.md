@@ -195,3 +195,8 @@ clamp_step from `signoff sim signoff/sagharvest.toml clamp_step --corner tt,ss,f
 schematic gives a peak of 1.647, 1.867 and 1.438 V at tt, ss and ff, a final rail of 1.614, 1.717
 and 1.342 V, and a pre-ok shunt current of 0.034, 0.035 and 147 uA, so clamp_gating still fails
 at ff. The lower final rail at ff is the slower walk to the limit after the hand-over.
+
+rail_step at ss from `signoff sim signoff/sagharvest.toml rail_step --corner ss` on the schematic
+gives 1.921 V (from -15 dBm), 1.870 V (from standby and from -30 dBm) and 1.911 V with 10 pF of
+storage, against 1.92 V before. Its steps come before ref_ok, so this attempt does not reach them.
+rail_step was not rerun at tt and ff.
