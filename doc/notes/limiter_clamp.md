@@ -162,3 +162,41 @@ diode stack was not worked on.
 
 A full fix needs the limit right from the start, which is a matter of vref's overshoot, or a
 comparison with more current than the OTA's tail, so that the pull-up acts within a microsecond.
+
+## Fourth attempt: the rail after the hand-over
+
+benches/chain_settle.sp now runs the scratch chain of the third attempt under signoff, on Norton
+fits of the rectifier core and for 40 us (chain_settle.md). On the third attempt's limiter it gave
+a rail of 1.917 V at tt and -10 dBm, and a step copy on the -15 dBm fit reached 2.163 V at tt and
+2.139 V at ss before any step. The anti-windup's comparison node dmp drove the 0.42/10 um
+pull-down's 36 fF gate with a few nanoamperes, so the pull-down went on emptying the gate for some
+3 to 5 us after the rail had passed the threshold.
+
+The pull-down is now a 0.42/0.5 um switch on dmp with 2.9 MOhm of res_xhigh_po in series, about
+0.2 uA, and the rail walks up at about 20 mV/us after the hand-over. A 0.5 MOhm resistor gave
+1.908 and 1.923 V at tt, and two 0.42/20 um devices in series gave 1.956 V, so the walk rate sets
+the overshoot. A series stack of five long NMOS, whose inner nodes float at 0 V, left the operating
+point at ss unsolved. The over-limit pull-up compares with 1.5 times the tap-side current instead
+of twice, so it trips about 3 % above the limit, and its follower is 0.42/0.5 um under a 0.42/4 um
+PMOS that is on once ref_ok is high.
+
+The table gives chain_settle from `signoff sim signoff/sagharvest.toml chain_settle --corner C`
+on the schematic.
+
+| Figure (limit 1.9 V) | tt | ss | ff |
+|---|---|---|---|
+| vrail_peak_v | 1.699 | 1.879 | 1.669 |
+| step_peak_v | 1.694 | 1.752 | 1.524 |
+
+The price is a slow walk to the limit at ff, about 25 us from the clamp's 1.2 V at -10 dBm. The
+diode-stack threshold spread and clamp_gating were not worked on.
+
+clamp_step from `signoff sim signoff/sagharvest.toml clamp_step --corner tt,ss,ff` on the
+schematic gives a peak of 1.647, 1.867 and 1.438 V at tt, ss and ff, a final rail of 1.614, 1.717
+and 1.342 V, and a pre-ok shunt current of 0.034, 0.035 and 147 uA, so clamp_gating still fails
+at ff. The lower final rail at ff is the slower walk to the limit after the hand-over.
+
+rail_step at ss from `signoff sim signoff/sagharvest.toml rail_step --corner ss` on the schematic
+gives 1.921 V (from -15 dBm), 1.870 V (from standby and from -30 dBm) and 1.911 V with 10 pF of
+storage, against 1.92 V before. Its steps come before ref_ok, so this attempt does not reach them.
+rail_step was not rerun at tt and ff.
