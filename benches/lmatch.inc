@@ -3,11 +3,11 @@
 * ==========================================================================
 
 * --------------------------------------------------------------------------
-* Values found at -15 dBm, tt, 1 W/m2
+* Values found at -15 dBm, tt, 1 W/m2, on the extracted core
 * --------------------------------------------------------------------------
-.param lmatch  = 172.8n
+.param lmatch  = 187.0n
 .param qind    = 30
-.param cshunt  = 93f
+.param cshunt  = 56f
 .param rind    = {6.283185307*frf*lmatch/qind}
 
 * --------------------------------------------------------------------------
