@@ -35,6 +35,13 @@ meas tran ref_ok_v   avg v(ref_ok)         from=55u to=60u
 meas tran gate_v     avg v(xlimiter.gate)  from=55u to=60u
 meas tran tap_v      avg v(t_lim)          from=55u to=60u
 let tap_offset_mv = 1000*(tap_v - vref_v)
-print vrail_v vref_v ref_ok_v tap_offset_mv gate_v
+* A rail below 0 V is a false start state that a 1 mA source cannot make,
+* so such a run prints no rail figure and its row fails.
+if vrail_v > 0
+  print vrail_v
+else
+  echo "false operating point: rail at $&vrail_v V"
+end
+print vref_v ref_ok_v tap_offset_mv gate_v
 .endc
 .end

@@ -15,7 +15,7 @@
 .param rload   = 1meg
 .param irr     = 1
 .param ton     = 0
-.param vguess  = 2.0
+.param vguess  = 2.6
 
 .include rfsource.inc
 .include lmatch.inc
@@ -28,3 +28,6 @@ xdut   rfp rfn 0 vrail v1 v2 v3 nb1 nb2 nb3 nb4 pb1 pb2 pb3 pb4   rect_core
 rload  vrail 0 {rload}
 
 .include steady.inc
+
+* 1 MOhm on the rail settles slowly, so more passes are allowed
+.param passes_max = 50

@@ -148,7 +148,7 @@ set tableplot = $curplot
 * carrier cycle is found by Newton steps, and each gate moves by half of it,
 * because a full move overshoots as a gate's own level reshapes its swing.
 * The pulls open once every shift is under 2 mV, the rail has moved less
-* than 0.5 mV over the pass and the run is within trelease of tsettle. The
+* than 0.03% over the pass and the run is within trelease of tsettle. The
 * evaluation at the end of the run is the final residual.
 stop when time > $&tnext
 tran $&tstep $&tlimit 0 $&tstep
@@ -210,7 +210,7 @@ while 1
   end
 
   let tnow = time[length(time) - 1]
-  if gate_residual < 2m & rail_move < 0.5m & tnow > tsettle - trelease
+  if gate_residual < 2m & rail_move < 3e-4*rail_now & tnow > tsettle - trelease
     foreach pulled $cells $gates
       alter r.xhold{$pulled}.rpull = 1e15
     end

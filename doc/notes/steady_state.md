@@ -19,10 +19,10 @@ The procedure runs as follows.
    photocells, 100 kOhm and 1 mH on the gates). After 1 us and then every 0.1 us it pauses, and for
    each gate finds by Newton steps the shift that nulls the cycle-averaged table current over the
    last carrier cycle. Each gate's offset moves by its shift.
-4. The pulls open once every shift is under 2 mV, the rail has moved less than 0.5 mV over the last
-   pass and the run is at least 1.8 us old. The run continues free for 0.2 us, and the figures are
+4. The pulls open once every shift is under 2 mV, the rail has moved less than 0.03% over the
+   last pass and the run is at least 1.8 us old. The run continues free for 0.2 us, and the figures are
    taken over the next 200 carrier cycles, so the rail has settled at least 2 us before the window.
-5. After at most 30 passes without release the bench prints its residual and pass count but no PCE
+5. After at most 30 passes (50 in rail_m16) without release the bench prints its residual and pass count but no PCE
    or rail figure, so every row that needs one fails.
 
 bias_residual_mv is the larger of two figures: the gate shift still needed at the end of the window
@@ -52,5 +52,6 @@ is a picoampere isolator, and the errors add up step by step. steady.inc sets re
 the gates run free only 0.2 us before the window.
 
 The rail settles with a time constant of about 0.5 us while the gates are held, so the first
-release rule (0.2 mV a pass) took 20 passes at tt. The rule is 0.5 mV a pass, and the benches start
-from a rail estimate nearer the settled value.
+release rule (0.2 mV a pass) took 20 passes at tt, and rail_m16's 1 MOhm load kept its rail moving
+2.5 mV a pass after 30 passes at tt. The rule is 0.03% of the rail a pass, the benches start from a
+rail estimate nearer the settled value, and rail_m16 allows 50 passes.
