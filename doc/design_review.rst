@@ -95,17 +95,19 @@ The first table lists the findings of the first review.
      - A photocell entered in the wrong units shows about 0.7 V.
      - blocks every RF row
      - Photocells are entered as area=49 perim=28 rs_int=0.
-     - pv bench at three corners
-     - Run: 242 mV at tt, 361 mV at ss, 57 mV at ff. Schematic against extracted is not run,
-       since the core is not drawn yet.
+     - pv bench at three corners; schematic against extracted within 5 mV
+     - Run: 242 mV at tt, 361 mV at ss, 57 mV at ff (pv bench, schematic cell). Magic's extracted
+       photocells lose rs_int=0, which layout/pex_diodes.py restores (a tool item in pending). The
+       extracted core's photocells hold 0.2 mV of their open-circuit voltage in every steady
+       bench; the 5 mV comparison of the pv bench itself was not run on the extracted cell.
    * - 10
      - The power-good budget had no line for the reference's own mismatch.
      - blocks pg_rise
-     - Mirrors of 64 um2, NMOS units of 20 um2, temperature-corrected vref.
+     - Mirror units of 2/4 um with 6.8 MOhm source resistors, NMOS units of 10 um2,
+       temperature-corrected vref (doc/notes/ref_beta.md).
      - pg_dc with 30 samples at three corners, printing vref
-     - Run. The rising-threshold row is met, but vref's sigma is 18.7 mV at tt (30 samples),
-       far over the 8 mV at 3 sigma of the budget, after the reference's mirrors were shrunk for
-       start-up speed (doc/notes/ref_beta.md).
+     - Run: vref sigma 10.0, 11.8 and 8.9 mV at tt, ss and ff, still over the 8 mV at 3 sigma of
+       the budget; the rising threshold holds at 3 sigma (pg_rise_3sigma).
    * - 11
      - CPU time of the whole-chain run.
      - degrades margin
@@ -161,11 +163,99 @@ The second table lists the cases found later, with the run each needed.
      - Run: t_close_us 4.8 to 6.2 us. On the first-cut reference, a 0.3 pF load added to the
        comparator's first stage in a scratch copy raised t_close_us from 13.8 to 25.4 us at tt.
 
-3. Open points
+3. Cases of the review of the first landing
+===========================================
+
+The third table lists the findings of the review of the first landing (design-review finding
+numbers 12 to 20) and the runs held over from the first review. Its last column gives what this
+landing ran and what it showed. Figures are from the extracted core for every bench that
+instantiates rect_core, and from the schematic for the control blocks, each read from its own
+corner's run log of ``signoff sim`` runs unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 24 16 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - This landing
+   * - 12
+     - Figures at the wrong corner in the pending list and the review table.
+     - misleads every reader
+     - Each figure is read from its own corner's run log.
+     - signoff/pending checked line by line against the run's logs
+     - Done for the rows of this landing; every pending figure names its corner.
+   * - 13
+     - The gate-bias estimate could not converge (151 mV at ss, 201 mV at -25 dBm).
+     - blocks every conversion row
+     - Gates and photocells held by bench-only pulls while the rail settles, moved by Newton passes
+       to their isolator equilibrium, released 0.2 us before the window, with reltol 1e-5
+       (doc/notes/steady_state.md).
+     - rows \*_residual and \*_drift; tests/test_steady.py, with a start 30 mV off
+     - Run: residuals 0.2 to 1.9 mV and drift 0.02 to 0.66% on pce_m15 (tt, ss, ss 70 C), pce_m5
+       and rail_0dbm. The 30 mV start lands within 1 mV of the known equilibrium of a synthetic
+       core. The pce_m15 run at tt started 30 mV off on the real core was not run.
+   * - 14
+     - Rectifier NMOS bulks on vss undo the photocell through the body effect.
+     - degrades margin
+     - Bulk on the stage input, in deep-nwell pockets that the layout draws.
+     - note with both variants' figures
+     - doc/notes/nmos_bulk.md: 3 to 5 points more PCE at every corner run; with the bulk on vss
+       the converged procedure did not reach a steady state at tt.
+   * - 15
+     - The rail passed 1.9 V after the hand-over (2.07 V at ff) while vref overshot.
+     - overstress
+     - Limiter anti-windup and over-limit paths made faster; chain_settle bench from Norton fits.
+     - chain_settle rows
+     - Run: rail peak 1.67, 1.88 and 1.61 V at tt, ss and ff (met); vref error from 20 us on 1.59,
+       2.25 and 2.02% (missed at ss and ff, pending). The overshoot's cause in ref_beta is found
+       (doc/notes/ref_beta.md) and not mended.
+   * - 16
+     - pg bounced when the switch closed.
+     - blocks pg_hyst
+     - The switch gate is slew-limited and pgcomp has a Schmitt output. The two ss misses were in
+       fact ref_ok's edges on samples with a low vref (doc/notes/pgcomp.md).
+     - pg_hyst at every sample
+     - Run: 104 to 123 mV over 30 samples at each corner (met).
+   * - 17
+     - No mismatch margin on the power-good threshold.
+     - blocks pg_rise
+     - Source-degenerated reference mirrors; vref sigma 10.0, 11.8 and 8.9 mV at tt, ss and ff.
+     - pg_rise_3sigma, 30 samples, every corner
+     - Run: 0.863, 0.854 and 0.861 V at tt, ss and ff (met). The 8 mV at 3 sigma of the budget is
+       still not reached.
+   * - 18
+     - rail_step never stepped from a regulated rail.
+     - blocks the rail range
+     - A step from the -15 dBm fit to the 0 dBm fit after 20 us of regulation in chain_settle.
+     - chain_step_peak
+     - Run: 1.29, 1.49 and 0.96 V at tt, ss and ff (met). rail_step's standby cases stay pending.
+   * - 19
+     - lim_loop fed the rail from 10 kOhm at every point.
+     - limiter_pm can pass on the wrong plant
+     - The Norton resistance follows the rectifier's output (a fitted law, 175 to 615 kOhm), grid
+       from 0.1 uA.
+     - lim_loop at every corner
+     - Run: 22.8, 23.7 and 22.6 degrees at tt, ss and ff, missed (pending). The worst point is
+       1 uF at 0.46 to 1 uA.
+   * - 20
+     - rail_0dbm read the rail while the precise loop was far from balance.
+     - overstates margin
+     - Not built. A bench servo on the shunt gate was tried and removed, because the divider and the
+       reference settle over tens of microseconds, far past the bench's window.
+     - a row on t_lim - vref
+     - Not run. See section 4.
+   * - 3, 8
+     - Held over: pce_m15 started 30 mV off, range crossings, mismatch on start-up and limiter.
+     - 
+     - 
+     - make crossings, samples on ref_start and lim_dc
+     - ref_start and lim_dc run with 30 samples at every corner (ref_start_mismatch and lim_dc_rail
+       miss at ss, pending). The crossings and the real-core 30 mV start were not run.
+
+4. Open points
 ==============
 
-The steady-state procedure of benches/steady.inc leaves gate residuals of up to 151 mV (at ss),
-because its passes oscillate at some gates (doc/notes/steady_state.md). Until that is mended, the
-conversion figures are the state of a 2 us settle from the estimate and not a proven steady state.
-main ends 0.5 us after the switch closes, so its rail peak does not cover the limiter's
-regulation, which rail_step and rail_0dbm cover.

@@ -11,12 +11,21 @@ ss, so the value is one decade above that.
 ## Parasitic junction models
 
 The kit's parasitic pwell-to-deep-nwell diode model slowed the -15 dBm transient six-fold (three
-times the Newton iterations a point). The kit has no nwell-to-substrate diode, and the p+/nwell
-models that stood in for the isolator's well stopped the same bench at ss and 70 C with a time step
-too small at the stage-1 PMOS bias node, or leaked 1.97 pA from a bias node at tt (isolator bench),
-about twenty times the current of the first model. The pocket junction of each PMOS-gate photocell
-and the isolator's nwell are therefore capacitors of their junction size in the schematic (8 fF and
-3 fF), and their leakage, a few femtoamperes at these sizes, is not modelled.
+times the Newton iterations a point). The kit's ngspice library also has an nwell-to-substrate
+diode (sky130_fd_pr__model__parasitic__diode_ps2nw), which was not tried for the isolator's well;
+the p+/nwell models that stood in for it stopped the same bench at ss and 70 C with a time step too
+small at the stage-1 PMOS bias node, or leaked 1.97 pA from a bias node at tt (isolator bench). The
+schematic therefore carries no well junction. Magic extracts the wells' junctions as capacitors
+(about 17 fF on each bias node, 17 to 23 fF from each photocell pocket to its deep nwell), and the
+conversion benches simulate the extracted core (doc/notes/layout.md), so the junctions' leakage, a
+few femtoamperes at these sizes, is not modelled.
+
+## Newton tolerance on floating nodes
+
+A node whose only DC path is a picoampere isolator drifts under the default reltol of 1e-3, because
+each Newton solve leaves a small charge error that adds up step by step. benches/steady.inc sets
+reltol to 1e-5 (doc/notes/steady_state.md). The other benches keep the default; over the 1 to 3 us
+of rise_m10 and main a gate drifts a few millivolts that way.
 
 ## Resistor instances
 
