@@ -29,7 +29,7 @@ save vrail vref ref_ok t_lim xlimiter.gate
 * res_xhigh_po body model out of range in some samples, so the rail is
 * reached by a ramp and read after 45 us of hold.
 tran 50n 60u 0 50n
-meas tran vrail_v    avg v(vrail)          from=55u to=60u
+meas tran rail_avg   avg v(vrail)          from=55u to=60u
 meas tran vref_v     avg v(vref)           from=55u to=60u
 meas tran ref_ok_v   avg v(ref_ok)         from=55u to=60u
 meas tran gate_v     avg v(xlimiter.gate)  from=55u to=60u
@@ -37,10 +37,11 @@ meas tran tap_v      avg v(t_lim)          from=55u to=60u
 let tap_offset_mv = 1000*(tap_v - vref_v)
 * A rail below 0 V is a false start state that a 1 mA source cannot make,
 * so such a run prints no rail figure and its row fails.
-if vrail_v > 0
+if rail_avg > 0
+  let vrail_v = rail_avg
   print vrail_v
 else
-  echo "false operating point: rail at $&vrail_v V"
+  echo "false operating point: rail at $&rail_avg V"
 end
 print vref_v ref_ok_v tap_offset_mv gate_v
 .endc

@@ -80,164 +80,167 @@ foreach case 1 2 3 4
   tran $&tstepmax $&tstop 0 $&tstepmax
   meas tran peak max v(vrail)
   set peak$case = "$&peak"
+
+  * The core is simulated extracted and flat, two levels below the bench, where
+  * its inner nets keep only their extracted names (xs1_a).
   let vds_case = 0
   let vgs_case = 0
-  let stress = abs(v(xdut.xcore.xs1.a) - 0)
+  let stress = abs(v(xdut.xcore.xs1_a) - 0)
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(v1) - v(xdut.xcore.xs1.a))
+  let stress = abs(v(v1) - v(xdut.xcore.xs1_a))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs1.b) - 0)
+  let stress = abs(v(xdut.xcore.xs1_b) - 0)
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(v1) - v(xdut.xcore.xs1.b))
+  let stress = abs(v(v1) - v(xdut.xcore.xs1_b))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs2.a) - v(v1))
+  let stress = abs(v(xdut.xcore.xs2_a) - v(v1))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(v2) - v(xdut.xcore.xs2.a))
+  let stress = abs(v(v2) - v(xdut.xcore.xs2_a))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs2.b) - v(v1))
+  let stress = abs(v(xdut.xcore.xs2_b) - v(v1))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(v2) - v(xdut.xcore.xs2.b))
+  let stress = abs(v(v2) - v(xdut.xcore.xs2_b))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs3.a) - v(v2))
+  let stress = abs(v(xdut.xcore.xs3_a) - v(v2))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(v3) - v(xdut.xcore.xs3.a))
+  let stress = abs(v(v3) - v(xdut.xcore.xs3_a))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs3.b) - v(v2))
+  let stress = abs(v(xdut.xcore.xs3_b) - v(v2))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(v3) - v(xdut.xcore.xs3.b))
+  let stress = abs(v(v3) - v(xdut.xcore.xs3_b))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs4.a) - v(v3))
+  let stress = abs(v(xdut.xcore.xs4_a) - v(v3))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(vrail) - v(xdut.xcore.xs4.a))
+  let stress = abs(v(vrail) - v(xdut.xcore.xs4_a))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs4.b) - v(v3))
+  let stress = abs(v(xdut.xcore.xs4_b) - v(v3))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(vrail) - v(xdut.xcore.xs4.b))
+  let stress = abs(v(vrail) - v(xdut.xcore.xs4_b))
   meas tran stress_max max stress
   if stress_max > vds_case
     let vds_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs1.gn1) - 0)
+  let stress = abs(v(xdut.xcore.xs1_gn1) - 0)
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs1.gn2) - 0)
+  let stress = abs(v(xdut.xcore.xs1_gn2) - 0)
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs1.gp1) - v(v1))
+  let stress = abs(v(xdut.xcore.xs1_gp1) - v(v1))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs1.gp2) - v(v1))
+  let stress = abs(v(xdut.xcore.xs1_gp2) - v(v1))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs2.gn1) - v(v1))
+  let stress = abs(v(xdut.xcore.xs2_gn1) - v(v1))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs2.gn2) - v(v1))
+  let stress = abs(v(xdut.xcore.xs2_gn2) - v(v1))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs2.gp1) - v(v2))
+  let stress = abs(v(xdut.xcore.xs2_gp1) - v(v2))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs2.gp2) - v(v2))
+  let stress = abs(v(xdut.xcore.xs2_gp2) - v(v2))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs3.gn1) - v(v2))
+  let stress = abs(v(xdut.xcore.xs3_gn1) - v(v2))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs3.gn2) - v(v2))
+  let stress = abs(v(xdut.xcore.xs3_gn2) - v(v2))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs3.gp1) - v(v3))
+  let stress = abs(v(xdut.xcore.xs3_gp1) - v(v3))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs3.gp2) - v(v3))
+  let stress = abs(v(xdut.xcore.xs3_gp2) - v(v3))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs4.gn1) - v(v3))
+  let stress = abs(v(xdut.xcore.xs4_gn1) - v(v3))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs4.gn2) - v(v3))
+  let stress = abs(v(xdut.xcore.xs4_gn2) - v(v3))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs4.gp1) - v(vrail))
+  let stress = abs(v(xdut.xcore.xs4_gp1) - v(vrail))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max
   end
-  let stress = abs(v(xdut.xcore.xs4.gp2) - v(vrail))
+  let stress = abs(v(xdut.xcore.xs4_gp2) - v(vrail))
   meas tran stress_max max stress
   if stress_max > vgs_case
     let vgs_case = stress_max

@@ -170,7 +170,7 @@ The third table lists the findings of the review of the first landing (design-re
 numbers 12 to 20) and the runs held over from the first review. Its last column gives what this
 landing ran and what it showed. Figures are from the extracted core for every bench that
 instantiates rect_core, and from the schematic for the control blocks, each read from its own
-corner's run log of ``signoff sim`` runs unless a row says otherwise.
+corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`` run.
 
 .. list-table::
    :header-rows: 1
@@ -195,16 +195,17 @@ corner's run log of ``signoff sim`` runs unless a row says otherwise.
        to their isolator equilibrium, released 0.2 us before the window, with reltol 1e-5
        (doc/notes/steady_state.md).
      - rows \*_residual and \*_drift; tests/test_steady.py, with a start 30 mV off
-     - Run: residuals 0.2 to 1.9 mV and drift 0.02 to 0.66% on pce_m15 (tt, ss, ss 70 C), pce_m5
-       and rail_0dbm. The 30 mV start lands within 1 mV of the known equilibrium of a synthetic
-       core. The pce_m15 run at tt started 30 mV off on the real core was not run.
+     - Run in the CI run of 2026-12-23: every residual row is met (worst 1.80 mV, rail_m16 at ss)
+       and every drift row (worst 0.62%, pce_m5 at ss), on the extracted core. The 30 mV start
+       lands within 1 mV of the known equilibrium of a synthetic core. A pce_m15 run started 30 mV
+       off on the real core was not run.
    * - 14
      - Rectifier NMOS bulks on vss undo the photocell through the body effect.
      - degrades margin
      - Bulk on the stage input, in deep-nwell pockets that the layout draws.
      - note with both variants' figures
-     - doc/notes/nmos_bulk.md: 3 to 5 points more PCE at every corner run; with the bulk on vss
-       the converged procedure did not reach a steady state at tt.
+     - doc/notes/nmos_bulk.md (``signoff sim`` runs, schematic): 3 to 5 points more PCE at every
+       corner run; with the bulk on vss the converged procedure did not reach a steady state at tt.
    * - 15
      - The rail passed 1.9 V after the hand-over (2.07 V at ff) while vref overshot.
      - overstress
@@ -259,3 +260,9 @@ corner's run log of ``signoff sim`` runs unless a row says otherwise.
 4. Open points
 ==============
 
+The rail_0dbm row misses on the extracted core (2.26 V at ss) since the L-match was found again on
+it: the bench starts with ref_ok high, where the coarse clamp is disabled, and the shunt gate's
+start at its balance (finding 20) is not built. limiter_pm misses on the rectifier's real output
+resistance. rail_step gave no value in the CI run, because its stress probes used schematic names
+that the extracted core lacks; they are renamed. The loss model, two circuit faults and the
+datasheet are not built. Each of these stands in signoff/pending.

@@ -22,68 +22,116 @@ divider, and the comparator drives a PMOS load switch for the microcontroller ra
 
 ## Quick start
 
-The first command installs the Python packages and runs the whole-chain testbench at the typical
-corner; the second builds what needs building, runs the unit tests and the whole sign-off, and
-prints the pending list.
+The first command installs the Python packages, draws and extracts the rectifier core, and runs
+the whole-chain testbench at the typical corner; the second builds what needs building, runs the
+unit tests and the whole sign-off of both configurations, and prints the pending list.
 
 ```
-python3 -m pip install numpy matplotlib pytest && signoff sim signoff/sagharvest.toml main --corner tt
+python3 -m pip install numpy matplotlib pytest gdstk && make layout extracted && signoff sim signoff/sagharvest.toml main --corner tt
 make check
 ```
 
 `signoff` is a tool that the project needs: it is not part of this repository, and it must be on
-the PATH together with ngspice and the SKY130 kit under `$PDK_ROOT`. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-signoff/pending. CI (`.ci/run`) runs `make check` on every landing.
+the PATH together with ngspice, Magic, netgen and the SKY130 kit under `$PDK_ROOT`. Its last line
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in signoff/pending. CI (`.ci/run`) runs `make check` on every landing.
 
 ## Results
 
-The table gives every row of the specification from the CI run of 2026-12-23 on a clean clone (`bash .ci/run`, which runs `signoff run signoff/sagharvest.toml`; its spec/table.md). Every figure comes from the schematic: the core is not drawn yet, so a row that names the extracted core is judged on the schematic core. Worst is the figure at the corner named under Where. The rows of the project's own and the open items are in signoff/pending, and the sign-off run ends SIGNOFF OPEN.
+The table gives every row from the CI run of 2026-12-23 on a clean clone (`bash .ci/run` with an
+empty HOME, which runs `signoff run` on signoff/sagharvest.toml and signoff/rect_core.toml; its
+spec/table.md). Worst is the figure at the corner named under Where. Status is signoff's own: a row
+marked "on the schematic" ran on schematic netlists of the control blocks, and every other row that
+instantiates rect_core simulated the extracted core (the pv and isolator benches instantiate the
+core's photocell and isolator subcircuits from their schematic files). sagharvest.toml ended
+SIGNOFF OPEN (45 of 53 items passed), with every miss in signoff/pending, and rect_core.toml ended
+SIGNOFF PASS: DRC clean, LVS matched, the planted layout fault caught, and rise_m10 met on the
+extracted core. The run took 38.6 minutes on 8 cores, over the 30-minute aim, mostly in main at ff
+(doc/notes/run_times.md).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core | at least 15 | 26.423 | % | ff | met on the schematic |
-| rail drift over the last 1 us of settling, -15 dBm bench | at most 1 | 2.0871 | % | ss | missed on the schematic |
-| Rail into 1 MOhm at -16 dBm, PV 1 W/m2, extracted core | at least 1.1 | 2.1318 | V | ff | met on the schematic |
-| rail drift over the last 1 us of settling, -16 dBm bench | at most 1 | 1.1858 | % | ss | missed on the schematic |
-| PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core (over-compensation and reverse leakage) | at least 10 | 30.553 | % | ff | met on the schematic |
-| rail drift over the last 1 us of settling, -5 dBm bench | at most 1 | 0.11973 | % | ss | met on the schematic |
-| Rail peak at 0 dBm into 1 MOhm, PV 3 W/m2, extracted core with schematic limiter | at most 1.9 | 1.5261 | V | ss | met on the schematic |
-| rail drift over the last 1 us of settling, 0 dBm bench | at most 1 | 0.01364 | % | ff | met on the schematic |
-| Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, PV bias at its operating point, extracted core | at most 1 | 0.64252 | us | ff | met on the schematic |
-| PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core, slow process at 70 C | at least 15 | 22.012 | % | ss temp=70 | met on the schematic |
-| rail drift over the last 1 us of settling, -15 dBm bench, slow process at 70 C | at most 1 | 0.74656 | % | ss temp=70 | met on the schematic |
-| Rail into 1 MOhm at -16 dBm, PV 1 W/m2, extracted core, slow process at 70 C | at least 1.1 | 2.0349 | V | ss temp=70 | met on the schematic |
-| rail drift over the last 1 us of settling, -16 dBm bench, slow process at 70 C | at most 1 | 0.9086 | % | ss temp=70 | met on the schematic |
-| Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V at -10 dBm, extracted core, slow process at 70 C | at most 1 | 0.73316 | us | ss temp=70 | met on the schematic |
-| PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core, fast process at 0 C | at least 10 | 35.173 | % | ff temp=0 | met on the schematic |
-| rail drift over the last 1 us of settling, -5 dBm bench, fast process at 0 C | at most 1 | 0.076714 | % | ff temp=0 | met on the schematic |
-| Power-good rising threshold, untrimmed, over corners and mismatch, schematic | at least 0.83, at most 1.07 | 0.84037 | V | ss sample 21 | met on the schematic |
-| Power-good hysteresis, over corners and mismatch, schematic | at least 50, at most 150 | -6.8516 | mV | ss sample 21 | missed on the schematic |
-| Switch closes after the rail crosses the rising threshold, on a 0 to 1.5 V ramp over 100 us, schematic | at least 0, at most 20 | 4.8 | us | ff | met on the schematic |
-| Reference, divider, limiter, comparator and driver together at a 1.2 V rail, typical corner, schematic | at most 200 | 139.67 | nA | tt vdd=1.2 | met on the schematic |
-| Whole chain: RF on to switched rail above 1.1 V, typical corner | at most 21 | 2.1176 | us | tt | met on the schematic |
-| Whole chain: RF on to switched rail above 1.1 V, every corner | at most 21 | 2.8995 | us | ff | met on the schematic |
-| Whole chain: rail peak from RF on until the end of the run, within the 0 to 1.9 V rail range | at most 1.9 | 1.6732 | V | ss | met on the schematic |
-| Limiter loop phase margin, worst over the rail capacitance and shunt current ranges | at least 45 | 49.919 | deg | ff | met on the schematic |
-| Reference within 1% of its final value after the rail steps from 0 V to vdd (1 us edge) | at most 20 | 15.557 | us | ff | met on the schematic |
+| PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core | at least 15 | 29.964 | % | ff | met |
+| rail drift over the last 1 us of settling, -15 dBm bench | at most 1 | 0.47954 | % | tt | met |
+| Rail into 1 MOhm at -16 dBm, PV 1 W/m2, extracted core | at least 1.1 | 2.427 | V | ff | met |
+| rail drift over the last 1 us of settling, -16 dBm bench | at most 1 | 0.36265 | % | tt | met |
+| PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core (over-compensation and reverse leakage) | at least 10 | 30.396 | % | ff | met |
+| rail drift over the last 1 us of settling, -5 dBm bench | at most 1 | 0.61737 | % | ss | met |
+| Rail peak at 0 dBm into 1 MOhm, PV 3 W/m2, extracted core with schematic limiter | at most 1.9 | 2.2614 | V | ss | missed on the schematic |
+| rail drift over the last 1 us of settling, 0 dBm bench | at most 1 | 0.013288 | % | ss | met on the schematic |
+| Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, PV bias at its operating point, extracted core | at most 1 | 0.67398 | us | ss | met |
+| PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core, slow process at 70 C | at least 15 | 24.215 | % | ss temp=70 | met |
+| rail drift over the last 1 us of settling, -15 dBm bench, slow process at 70 C | at most 1 | 0.47617 | % | ss temp=70 | met |
+| Rail into 1 MOhm at -16 dBm, PV 1 W/m2, extracted core, slow process at 70 C | at least 1.1 | 2.3449 | V | ss temp=70 | met |
+| rail drift over the last 1 us of settling, -16 dBm bench, slow process at 70 C | at most 1 | 0.33895 | % | ss temp=70 | met |
+| Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V at -10 dBm, extracted core, slow process at 70 C | at most 1 | 0.76306 | us | ss temp=70 | met |
+| PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core, fast process at 0 C | at least 10 | 34.068 | % | ff temp=0 | met |
+| rail drift over the last 1 us of settling, -5 dBm bench, fast process at 0 C | at most 1 | 0.017331 | % | ff temp=0 | met |
+| Power-good rising threshold, untrimmed, over corners and mismatch, schematic | at least 0.83, at most 1.07 | 0.87893 | V | ss sample 23 | met on the schematic |
+| Power-good hysteresis, over corners and mismatch, schematic | at least 50, at most 150 | 123.16 | mV | ss sample 5 | met on the schematic |
+| Switch closes after the rail crosses the rising threshold, on a 0 to 1.5 V ramp over 100 us, schematic | at least 0, at most 20 | 4.4784 | us | ff | met on the schematic |
+| Reference, divider, limiter, comparator and driver together at a 1.2 V rail, typical corner, schematic | at most 200 | 160.11 | nA | tt vdd=1.2 | met on the schematic |
+| Whole chain: RF on to switched rail above 1.1 V, typical corner | at most 21 | 5.3037 | us | tt | met on the schematic |
+| Whole chain: RF on to switched rail above 1.1 V, every corner | at most 21 | 17.419 | us | ff | met on the schematic |
+| Whole chain: rail peak from RF on until the end of the run, within the 0 to 1.9 V rail range | at most 1.9 | 1.527 | V | ss | met on the schematic |
+| Limiter loop phase margin, worst over the rail capacitance and shunt current ranges | at least 45 | 22.598 | deg | ff | missed on the schematic |
+| Reference within 1% of its final value after the rail steps from 0 V to vdd (1 us edge) | at most 20 | 17.364 | us | tt | met on the schematic |
 | Loss model PCE at -15 dBm against the extracted transistors, \|difference\| in percentage points | at most 3 |  | pp |  | not measured |
-| Differential S11 at 920 MHz and -15 dBm, typical corner, extracted | at most -10 | -38.164 | dB | tt | met on the schematic (stretch) |
-| PCE at -20 dBm into 200 kOhm, PV 3 W/m2, typical corner | at least 25 | 22.52 | % | tt | missed on the schematic (stretch) |
+| Differential S11 at 920 MHz and -15 dBm, typical corner, extracted | at most -10 | -23.59 | dB | tt | met (stretch) |
+| PCE at -20 dBm into 200 kOhm, PV 3 W/m2, typical corner | at least 25 | 24.221 | % | tt | missed (stretch) |
+| Open-circuit photocell voltage at 1 W/m2, every corner (an m2 entry shows about 730 mV) | at least 20, at most 500 | 57.178 | mV | ff | met |
+| Open-circuit voltage of the NMOS-gate photocell at 1 W/m2, typical corner | at least 200, at most 280 | 242.89 | mV | tt | met |
+| Largest projected final move of a photocell or gate node, -15 dBm bench | at most 5 | 1.7045 | mV | tt | met |
+| Largest projected final move of a photocell or gate node, -15 dBm bench, slow process at 70 C | at most 5 | 1.2249 | mV | ss temp=70 | met |
+| Largest projected final move of a photocell or gate node, -16 dBm bench | at most 5 | 1.7973 | mV | ss | met |
+| Largest projected final move of a photocell or gate node, -16 dBm bench, slow process at 70 C | at most 5 | 0.87183 | mV | ss temp=70 | met |
+| Largest projected final move of a photocell or gate node, -5 dBm bench | at most 5 | 1.1186 | mV | tt | met |
+| Largest projected final move of a photocell or gate node, -5 dBm bench, fast process at 0 C | at most 5 | 0.41164 | mV | ff temp=0 | met |
+| Largest projected final move of a photocell or gate node, 0 dBm bench | at most 5 | 1.7006 | mV | ss | met on the schematic |
+| Gate DC offset from its bias node at the -15 and -5 dBm gate swings, bias -0.3 to 2.1 V, schematic | at most 20 | 12.422 | mV | ss | met |
+| Gate DC offset from its bias node, slow process at 70 C | at most 20 | 11.692 | mV | ss temp=70 | met |
+| Gate DC offset from its bias node, fast process at 0 C | at most 20 | 12.916 | mV | ff temp=0 | met |
+| Gate-node time constant through the isolator at zero offset, 100 carrier periods | at least 110 | 2109.6 | ns | ff | met |
+| DC current drawn from the bias node, bias -0.2 to 2.1 V, 27 C | at most 1.5 | 0.00010096 | pA | tt | met |
+| Rail peak on RF steps to 0 dBm from standby, -30 dBm and -15 dBm, whole chain | at most 1.9 |  | V |  | not measured |
+| Rail peak on a 0.1 to 1 mA rectifier step from standby into 5 pF \|\| 1 MOhm | at most 1.9 | 1.8671 | V | ss | met on the schematic |
+| Peak shunt current while ref_ok is held low and the rail ramps to 1.5 V | at most 1 | 147.26 | uA | ff | missed on the schematic |
+| Limiter current at a 1.2 V rail, typical corner, schematic | at most 30 | 19.159 | nA | tt | met on the schematic |
+| Rail peak over 40 us from 0 V, control chain on the -10 and 0 dBm Norton fits, 10 pF \|\| 1 MOhm | at most 1.9 | 1.8794 | V | ss | met on the schematic |
+| Largest vref error from its final value, 20 to 40 us after the source turns on | at most 2 | 2.2541 | % | ss | missed on the schematic |
+| Rail peak over 10 us after a step from the -15 dBm to the 0 dBm Norton fit on a regulated rail | at most 1.9 | 1.4919 | V | ss | met on the schematic |
+| Rail with 1 mA into the limiter, reference and divider, over corners and mismatch | at most 1.9 | 1.766 | V | tt sample 29 | met on the schematic |
+| vref against its settled value after a 100 ms rail ramp, no initial conditions | at most 1 | 0.0022156 | % | ff | met on the schematic |
+| ref_ok at the end of a 100 ms rail ramp, no initial conditions (lowest rail 0.8 V) | at least 0.7 | 0.79988 | V | ss | met on the schematic |
+| vref back within 1% after the rail dips to 0.3 V for 20 us, as fast as the start-up row | at most 20 | 28.15 | us | ss | missed on the schematic |
+| Power-good rising threshold, mean and 3 sigma over mismatch, every corner, schematic | at least 0.83, at most 1.07 | 0.85443 | V | ss, 3sigma of 30 samples | met on the schematic |
+| Reference within 1% of its final value after the rail step, every mismatch sample | at most 20 | 21.777 | us | ss sample 29 | missed on the schematic |
 
-The whole-chain bench prints its sequence, which the next table gives from the same run (schematic).
+The rect_core configuration's own row, from the same run:
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, extracted core | at most 1 | 0.67398 | us | ss | met |
+
+The lim_dc row reads met in that run only because tt sample 14, which started from a false
+operating point, printed its rail of -0.75 V through a measure line; the bench now prints no figure
+for such a sample, so the row is listed in signoff/pending. rail_step gave no value, because its
+stress probes used names that the extracted core does not have; they were renamed after the run.
+
+The whole-chain bench prints its sequence, which the next table gives from the same run.
 
 | Corner | Rail at 1.1 V | ref_ok | pg | vsw at 1.1 V | Rail peak |
 |---|---|---|---|---|---|
-| tt | 0.65 us | 1.36 us | 2.12 us | 2.12 us | 1.51 V |
-| ss | 0.66 us | 1.61 us | 2.29 us | 2.29 us | 1.67 V |
-| ff | 0.79 us | 1.23 us | 2.81 us | 2.90 us | 1.30 V |
+| tt | 0.68 us | 1.18 us | 5.13 us | 5.30 us | 1.44 V |
+| ss | 0.71 us | 1.43 us | 4.68 us | 4.84 us | 1.53 V |
+| ff | 0.82 us | 1.05 us | 11.44 us | 17.42 us | 1.23 V |
 
 Times are from RF on, and the rail peak covers the run up to 0.5 us after the switch closes.
 
 ![Whole-chain start-up at tt](doc/plots/main_tt.png)
 
-The plot is made by scripts/plot_main.py from the waveforms that benches/main.sp writes.
+The plot is made by scripts/plot_main.py from the waveforms that benches/main.sp wrote in that
+run (tt, extracted core).
 
 ## Blocks
 
@@ -94,7 +142,7 @@ The table lists the blocks, one subcircuit each in cells/.
 | rect_stage | rfp rfn vin vout nb pb vss | one differential-drive stage with its four gate couplings and isolators |
 | isolator | gate bias body | anti-parallel pair of long diode-connected PMOS in one nwell on the bias node |
 | pv_bias_n, pv_bias_p | ref bias well | 7 x 7 um photocell with its hold capacitor, for NMOS and PMOS gates |
-| rect_core | rfp rfn vss vrail v1 v2 v3 nb1..nb4 pb1..pb4 | four stages, eight photocells and the smoothing capacitors |
+| rect_core | rfp rfn vss vrail v1 v2 v3 nb1..nb4 pb1..pb4 | four stages, eight photocells and the smoothing capacitors, drawn by layout/rect_core.py |
 | ref_beta | vdd vss vref nbias ref_ok | weak-inversion beta multiplier with start-up and a valid flag |
 | divider | vdd vss t_lim t_on t_off | res_xhigh_po string, 31 MOhm |
 | limiter | vdd vss vref tap nbias ref_ok | OTA-driven NMOS shunt with a lead RC, and a coarse clamp |
@@ -102,18 +150,26 @@ The table lists the blocks, one subcircuit each in cells/.
 | loadsw | vdd vss pg vsw | driver and PMOS switch from the rail to vsw |
 | sagharvest | rfp rfn vrail vsw pg vss v1 v2 v3 nb1..nb4 pb1..pb4 | the whole front end, wiring only |
 
+The rectifier core is drawn, 179.1 by 147.6 um (0.026 mm²), with each stage mirrored about its
+rfp/rfn axis, the NMOS of stages 2 to 4 in deep-nwell pockets on their stage input, and a met5
+shield over the transistors and isolators only (doc/notes/layout.md). The plot is made by
+layout/plot_layout.py from build/gds/rect_core.gds.
+
+![Rectifier core layout](doc/plots/rect_core_layout.png)
+
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | cells/ | the subcircuits |
+| layout/ | the gdstk script of the rectifier core, the photocell patch of its extracted netlist and the layout plot |
 | benches/ | ngspice testbenches and their shared includes (source, L-match, light, steady state) |
-| scripts/ | kit table sweeps and the generator of benches/steady.inc |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the project's own measurement and table code |
-| doc/ | design review and design notes |
+| scripts/ | kit table sweeps and the waveform plot |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests of the project's own measurement, table and netlist code, and the planted layout fault |
+| doc/ | design review, design notes and plots |
 
 `make tables` writes gm/ID and on-resistance tables of the kit's devices to build/tables, from
-which the devices are sized. `make steady` regenerates benches/steady.inc and fails if the
-committed file differs. `make crossings` runs the shortest benches at the range crossings outside
-CI.
+which the devices are sized. `make layout` writes build/gds/rect_core.gds, and `make extracted`
+writes the extracted netlist that every conversion bench simulates. `make crossings` runs the
+shortest benches at the range crossings outside CI.

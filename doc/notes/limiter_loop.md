@@ -114,3 +114,9 @@ on the schematic (row lim_dc_rail, at most 1.9 V).
 
 The row misses by 2 mV at ss. vref's spread of about 19 mV (one sigma) over the samples is 65 mV at
 the rail, and at ss the tap stays up to 99 mV above vref within the 60 us.
+
+These runs came before the degenerated reference mirrors. With them, `signoff sim
+signoff/sagharvest.toml lim_dc --samples 30` at tt gave a highest rail of 1.766 V (sample 29), and
+sample 14 settled at -0.75 V: its transient started from a false operating point, which a 1 mA
+source into the rail cannot make. The bench now prints no rail figure when the rail is below 0 V,
+so such a sample fails its row instead of passing it.

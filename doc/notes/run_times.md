@@ -1,26 +1,31 @@
 # Run times
 
-The whole sign-off run, `signoff run signoff/sagharvest.toml -j 6` on this 8-core machine, took
-22 minutes of wall time and 111 CPU minutes, one ngspice thread a run. The table gives the wall
-time of each bench's runs in that run, from the run folders' file times. The runs at one corner
-shared the machine with up to five others, so a lone run is faster.
+The whole CI run of 2026-12-23 on a clean clone (`bash .ci/run` on this 8-core machine) took 38.6
+minutes of wall time and 176 CPU minutes, one ngspice thread a run: 2.6 minutes of unit tests, 35
+minutes for `signoff run signoff/sagharvest.toml -j 8` and under a minute for
+signoff/rect_core.toml. That is over the 30-minute aim. The table gives each bench's runs in that
+run, from the run folders' file times. Runs shared the machine with up to seven others, so a lone
+run is faster.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| rail_0dbm | 3 | 9.5 min | 27 min |
-| rail_step | 3 | 7.6 min | 23 min |
-| main | 3 | 4.3 min | 10 min |
-| rail_m16 | 4 | 3.5 min | 13 min |
-| pce_m5 | 4 | 3.4 min | 13 min |
-| pce_m15 | 4 | 3.3 min | 13 min |
-| s11 | 1 | 2.9 min | 2.9 min |
-| pce_m20 | 1 | 2.9 min | 2.9 min |
-| lim_loop | 3 | 1.4 min | 2.4 min |
-| clamp_step | 3 | 50 s | 2.2 min |
-| rise_m10 | 4 | 36 s | 2.3 min |
-| pg_dc | 90 | 2 s | 1.8 min |
+| main | 3 | about 29 min (ff) | about 37 min |
+| rail_0dbm | 3 | 10.8 min | 32 min |
+| rail_m16 | 4 | 7.6 min | 26 min |
+| rail_step | 3 | 7.5 min | 22 min |
+| pce_m5 | 4 | 4.9 min | 18 min |
+| pce_m15 | 4 | 4.4 min | 16 min |
+| s11 | 1 | 3.7 min | 3.7 min |
+| chain_settle | 3 | 70 s | 3.4 min |
+| pce_m20 | 1 | 2.8 min | 2.8 min |
+| lim_loop | 3 | 98 s | 2.5 min |
+| rise_m10 | 4 | 34 s | 2.0 min |
+| clamp_step | 3 | 36 s | 1.8 min |
+| ref_start | 93 | 2 s | 1.6 min |
+| pg_dc | 90 | 2 s | 1.5 min |
+| lim_dc | 30 | 2 s | 46 s |
 
-Every other bench runs in under 10 s. main stops at its event, which came 2.1 to 2.8 us after RF
-on, so it is far inside its 15-minute budget. rail_0dbm and rail_step carry the control blocks,
-whose hundred MOS devices cost about five times the rectifier core's time a carrier cycle, and are
-over the 2-minute budget of the conversion benches.
+Every other bench runs in under 10 s. main at ff is the longest run: its switch closes 17.4 us after
+RF on, because the rail waits near the pg threshold while the limiter's precise loop takes over,
+so the bench runs most of its 22 us cap. The steady-state benches run one transient of 2.2 to 5 us
+with their passes (doc/notes/steady_state.md).

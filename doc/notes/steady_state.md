@@ -31,7 +31,13 @@ over the window. drift_pct is the change of the cycle-averaged rail over the las
 window. tests/test_steady.py runs the procedure on two synthetic cores with known answers, one of
 which has free gates behind an isolator of known I-V and is started 30 mV off its equilibrium.
 
-## 2 Failures met
+## 2 Figures
+
+In the CI run of 2026-12-23 every steady bench released, on the extracted core at every corner.
+The worst bias residual was 1.80 mV (rail_m16 at ss) and the worst drift 0.62% (pce_m5 at ss),
+against 5 mV and 1%.
+
+## 3 Failures met
 
 The first procedure started every pass afresh from averaged stage nodes. Each restart dragged the
 gates through their Cg by about three quarters of the internal nodes' error, and a gate moved at
