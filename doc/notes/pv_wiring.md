@@ -6,9 +6,9 @@ The core uses PV-only references. Each NMOS-gate photocell sits on the stage inp
 PMOS-gate photocell on the stage output, so every gate bias is V_PV from its own device's source
 and never more. SVC+PV (NMOS cells on the stage output, PMOS cells on the stage input, as in
 section 2 of "Differential-Drive CMOS Rectifier with Photovoltaic-Assist and Self-Vth-Cancellation
-Schemes") stays a recorded option for a selectable bias strength: scripts/gen_steady.py takes
-`--wiring svc` for its benches, and the wiring is the eight photocell lines of rect_core and
-benches/light.inc.
+Schemes") stays a recorded option for a selectable bias strength. The wiring is the eight
+photocell lines of rect_core, of benches/light.inc and of the photocell pulls in
+benches/steady.inc, and the layout's photocell connections.
 
 ## Figures
 
