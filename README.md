@@ -116,7 +116,8 @@ The rect_core configuration's own row, from the same run:
 The lim_dc row reads met in that run only because tt sample 14, which started from a false
 operating point, printed its rail of -0.75 V through a measure line; the bench now prints no figure
 for such a sample, so the row is listed in signoff/pending. rail_step gave no value, because its
-stress probes used names that the extracted core does not have; they were renamed after the run.
+stress probes used names that the extracted core does not have; they were renamed after the run,
+and `signoff sim` then gave 1.73 V at tt and 1.92 V at ss, and a time step too small at ff (pending).
 
 The whole-chain bench prints its sequence, which the next table gives from the same run.
 
