@@ -70,3 +70,11 @@ back in two ff samples, and one ss sample stopped ngspice with "out of range for
 0.42/20 um in series failed the operating point at ss with a singular matrix at the floating node
 between them, and a single 0.42/20 um device did the same. The long devices now hang off the rail
 with their gates on the rail, so they carry no pg load and no node floats.
+
+## Open: rail_step at ff
+
+`signoff sim signoff/sagharvest.toml rail_step --corner ff` on the extracted core stopped at
+0.69 us with a time step too small at the source of xmn_limit2, the lower always-on device of the
+gate pull-down stack, so rail_step gives no value at ff. The node between the two 0.5/20 um devices
+has almost no capacitance of its own. The cause is not yet analysed and the row stands in
+signoff/pending.
