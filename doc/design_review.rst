@@ -264,5 +264,6 @@ The rail_0dbm row misses on the extracted core (2.26 V at ss) since the L-match 
 it: the bench starts with ref_ok high, where the coarse clamp is disabled, and the shunt gate's
 start at its balance (finding 20) is not built. limiter_pm misses on the rectifier's real output
 resistance. rail_step gave no value in the CI run, because its stress probes used schematic names
-that the extracted core lacks; they are renamed. The loss model, two circuit faults and the
+that the extracted core lacks; they are renamed, and the bench then stops at ff with a time step
+too small in the load switch's pull-down stack (doc/notes/loadsw.md). The loss model, two circuit faults and the
 datasheet are not built. Each of these stands in signoff/pending.
