@@ -112,7 +112,6 @@ let tnext      = tfirst
 let topen      = 0
 let count      = 0
 let rail_last  = 0
-let rail_move  = 1
 
 * --------------------------------------------------------------------------
 * Open-circuit photocells, RF off, pulls open
@@ -157,9 +156,10 @@ set steadyplot = $curplot
 while 1
   let gate_residual = 0
   set worst = none
+  let last = length(time) - 1
+  let tnow = time[last]
   let index = 0
   foreach gate $gates
-    let last = length(time) - 1
     let cycle = v(xhold{$gate}.delta)[last - 63, last]
     let shift = 0
     let newton = 0
@@ -200,7 +200,7 @@ while 1
     let index = index + 1
   end
 
-  let tcycles = time[length(time) - 1] - 10*period
+  let tcycles = tnow - 10*period
   meas tran rail_now avg v(vrail) from=$&tcycles
   let rail_move = abs(rail_now - rail_last)
   let rail_last = rail_now
@@ -209,7 +209,6 @@ while 1
     break
   end
 
-  let tnow = time[length(time) - 1]
   if gate_residual < 2m & rail_move < 3e-4*rail_now & tnow > tsettle - trelease
     foreach pulled $cells $gates
       alter r.xhold{$pulled}.rpull = 1e15
