@@ -53,10 +53,11 @@ main:
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
 
 # Shortest bench of each block at the range crossings, outside CI
-crossings:
-	$(SIGNOFF) sim $(CONFIG) pce_m15 rise_m10 --corner ss --at temp=0,70
-	$(SIGNOFF) sim $(CONFIG) pce_m5 --corner ff --at temp=0,70
-	$(SIGNOFF) sim $(CONFIG) ref_start pg_dc lim_loop --corner ss,ff
+CROSSINGS := ss_high,ff_low,ss_passives_low,ff_passives_high
+
+crossings: extracted
+	$(SIGNOFF) sim benches/crossings.toml pv isolator rise_m10 ref_start pg_dc pg_ramp clamp_step lim_loop iq \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
 
 clean:
 	rm -rf build
