@@ -27,8 +27,10 @@ save vrail vref ref_ok t_lim xlimiter.gate
 
 * An operating point at 1 mA, alone or at the end of a DC sweep, runs the
 * res_xhigh_po body model out of range in some samples, so the rail is
-* reached by a ramp and read after 45 us of hold.
-tran 50n 60u 0 50n
+* reached by a ramp and read after 45 us of hold. The ramp starts from 0 V
+* on every node, as at power-up, because the operating point at no current
+* settled one sample on a false state with the rail at -0.75 V.
+tran 50n 60u 0 50n uic
 meas tran rail_avg   avg v(vrail)          from=55u to=60u
 meas tran vref_v     avg v(vref)           from=55u to=60u
 meas tran ref_ok_v   avg v(ref_ok)         from=55u to=60u

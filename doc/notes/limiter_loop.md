@@ -118,5 +118,18 @@ the rail, and at ss the tap stays up to 99 mV above vref within the 60 us.
 These runs came before the degenerated reference mirrors. With them, `signoff sim
 signoff/sagharvest.toml lim_dc --samples 30` at tt gave a highest rail of 1.766 V (sample 29), and
 sample 14 settled at -0.75 V: its transient started from a false operating point, which a 1 mA
-source into the rail cannot make. The bench now prints no rail figure when the rail is below 0 V,
-so such a sample fails its row instead of passing it.
+source into the rail cannot make. The bench prints no rail figure when the rail is below 0 V, so
+such a sample fails its row instead of passing it.
+
+The transient now starts with every node at 0 V (uic), as the rail does at power-up, and no sample
+needs the operating point at zero current. The next table gives `signoff sim
+signoff/sagharvest.toml lim_dc --corner tt` and `--corner ss,ff` (30 samples each, schematic), each
+corner read from its own run logs.
+
+| Corner | Highest rail | Sample |
+|---|---|---|
+| tt | 1.765 V | 29 |
+| ss | 1.829 V | 11 |
+| ff | 1.723 V | 29 |
+
+The row runs at tt in CI, and holds at every sample of the three corners.
