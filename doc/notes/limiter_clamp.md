@@ -200,3 +200,29 @@ rail_step at ss from `signoff sim signoff/sagharvest.toml rail_step --corner ss`
 gives 1.921 V (from -15 dBm), 1.870 V (from standby and from -30 dBm) and 1.911 V with 10 pF of
 storage, against 1.92 V before. Its steps come before ref_ok, so this attempt does not reach them.
 rail_step was not rerun at tt and ff.
+
+## Open point: the hand-over at ff sets the whole chain's start-up time
+
+At ff the whole chain (benches/main.sp, extracted core, -10 dBm) closes the switch 17.4 us after RF
+on, against about 5 us at tt and ss. A run of the same deck with the limiter's nodes saved
+(`signoff sim` at ff) shows why. The clamp lifts the shunt gate to about 0.3 V near a 1 V rail
+and lets go again, and the lead capacitor's rail plate follows the gate down. When ref_ok rises at
+1.06 us the plate still sits about 0.5 V under the 1.23 V rail, closing the lead switch kicks the
+gate from 0.07 to 0.57 V, and the rail falls to 0.86 V, where the shunt carries the rectifier's
+current. From there the anti-windup walks it up at about 17 mV/us, so pg rises at 11.4 us. vref
+had settled to 0.47 V by 6 us and plays no part. chain_settle at ff shows the same on its -10 dBm
+copy (plate 0.60 V under a 1.32 V rail at the hand-over, rail 0.97 V after it, switch at 10.0 us).
+
+Three changes were run in chain_settle and clamp_step on the schematic (`signoff sim
+signoff/sagharvest.toml chain_settle clamp_step --corner tt,ss,ff`) and none was kept.
+
+| Change | Result |
+|---|---|
+| Anti-windup resistor 1 MOhm in place of 2.9 MOhm | ff switch at 5.98 us (10.0 before), but chain rail peak 1.903 V and step peak 1.908 V at ss |
+| Keeper 1.26/0.3 um in place of 0.42/0.3 um | ff rail 1.16 V after the hand-over and switch at 4.0 us, but chain rail peak 1.927 V at ss |
+| Keeper 4/0.3 um | the keeper's current through the lead lifts the gate to 0.5 V before ref_ok and clamps the rail near 0.9 V at ff |
+
+The kick at the hand-over also holds the rail down at ss, where the rail would otherwise run past
+the limit, so it cannot simply be removed. The limiter needs the lead capacitor charged to the
+rail-to-gate voltage of regulation at the hand-over, or a fast path after ref_ok, as the second and
+third sections conclude.
