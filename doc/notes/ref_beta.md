@@ -141,9 +141,8 @@ to 19.0 us. Neither is fitted.
 
 The former version of this note gave a rail of about 2.07 V at -10 dBm in the whole chain, which
 the present chain_settle run does not show (1.646 V at tt). Its reference-only check drives
-pg_ramp's circuit
-(reference, divider, comparator, switch and the limiter's inputs) from 0 V to 2.07 V in 4 us, holds
-it to 8 us, and brings it down to 1.6 V over 10 us. The figures come from scratch ngspice runs of the
+pg_ramp's circuit (reference, divider, comparator, switch and the limiter's inputs) from 0 V to
+2.07 V in 4 us, holds it to 8 us, and brings it down to 1.6 V over 10 us. The figures come from scratch ngspice runs of the
 schematic with each corner's model header, not from a sign-off bench.
 
 | Design | Corner | vref peak over final | Last time outside 2% | Error from 20 us on |
