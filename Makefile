@@ -42,7 +42,9 @@ signoff:
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 	$(SIGNOFF) run $(CORE) -j $(JOBS)
 
-check: all test signoff
+# The unit tests run beside the sign-off, which leaves cores idle at its end
+check: all
+	$(MAKE) -j2 test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -52,12 +54,17 @@ check: all test signoff
 main:
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
 
-# Shortest bench of each block at the range crossings, outside CI
-CROSSINGS := ss_high,ff_low,ss_passives_low,ff_passives_high
+# Shortest bench of each block at the range crossings, outside CI. One corner
+# a call, because signoff refuses a set of corners whose rails differ for a
+# bench that has no {vdd}.
+CROSSINGS := ss_high ff_low ss_passives_low ff_passives_high
+BLOCKS    := pv isolator rise_m10 ref_start pg_dc pg_ramp clamp_step lim_loop iq
 
 crossings: extracted
-	$(SIGNOFF) sim benches/crossings.toml pv isolator rise_m10 ref_start pg_dc pg_ramp clamp_step lim_loop iq \
-		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
+	status=0; for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim benches/crossings.toml $(BLOCKS) --corner $$corner --samples 0 \
+			-j $(JOBS) --out build/crossings/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
