@@ -213,14 +213,17 @@ current. From there the anti-windup walks it up at about 17 mV/us, so pg rises a
 had settled to 0.47 V by 6 us and plays no part. chain_settle at ff shows the same on its -10 dBm
 copy (plate 0.60 V under a 1.32 V rail at the hand-over, rail 0.97 V after it, switch at 10.0 us).
 
-Three changes were run in chain_settle and clamp_step on the schematic (`signoff sim
-signoff/sagharvest.toml chain_settle clamp_step --corner tt,ss,ff`) and none was kept.
+Four changes were run on the schematic and none was kept. The anti-windup resistor and the second
+pull-down ran in `signoff sim signoff/sagharvest.toml chain_settle --corner tt,ss,ff`, the 1.26 um
+keeper in the same command with clamp_step added, and the 4 um keeper in a copy of chain_settle
+with more nodes saved, at ff alone.
 
 | Change | Result |
 |---|---|
 | Anti-windup resistor 1 MOhm in place of 2.9 MOhm | ff switch at 5.98 us (10.0 before), but chain rail peak 1.903 V and step peak 1.908 V at ss |
 | Keeper 1.26/0.3 um in place of 0.42/0.3 um | ff rail 1.16 V after the hand-over and switch at 4.0 us, but chain rail peak 1.927 V at ss |
 | Keeper 4/0.3 um | the keeper's current through the lead lifts the gate to 0.5 V before ref_ok and clamps the rail near 0.9 V at ff |
+| A second pull-down of about 1 uA (0.5 MOhm) on its own comparison, tripping about 250 mV of rail below the limit | ff switch at 5.6 us, but the rail passes that level on every start, the gate is emptied and the chain rail peaks at 1.936, 1.977 and 1.878 V at tt, ss and ff |
 
 The kick at the hand-over also holds the rail down at ss, where the rail would otherwise run past
 the limit, so it cannot simply be removed. The limiter needs the lead capacitor charged to the
