@@ -35,7 +35,11 @@ rmcu    vsw   0 1meg
 .control
 set noaskquit
 save vrail vsw pg xdut.ref_ok xdut.vref
-let tstep = period/64
+* The carrier is resolved at 32 points a cycle, half the step of the
+* conversion benches, because the ff run is the longest of the sign-off.
+* At tt this step moved rise_m10's crossing by 0.4 % and this bench's
+* switch time by 0.3 % against 64 points.
+let tstep = period/32
 let tprint = 10n
 let tstop = ton + 22u
 
