@@ -238,6 +238,6 @@ first in every sample.
 
 ## 8 Not run
 
-The extracted layout does not exist, so every figure is from the schematic. The crossings of the
+ref_beta is not drawn, so every figure is from the schematic. The crossings of the
 ranges were run for ref_start alone, without samples. ref_slow was run at the three corners alone,
 without mismatch samples.

@@ -1,0 +1,63 @@
+# Range crossings
+
+## 1 Corners
+
+The sign-off corners pair slow process with 0 C, the 0.8 V rail and high passives, and fast
+process with 70 C, the 1.9 V rail and low passives. benches/crossings.toml adds the other crossings
+that the ranges allow, and `make crossings` runs the shortest bench of each block at each of them,
+one corner a call and without mismatch samples. signoff refuses a set of corners whose rails differ
+for a bench that has no {vdd}, with the error that the deck never uses {vdd}, even where the row
+gives a reason, so the target calls it once for each corner.
+
+| Corner | Process | Rail | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_high | ss | 1.9 V | 0 C | high |
+| ff_low | ff | 0.8 V | 70 C | low |
+| ss_passives_low | ss | 0.8 V | 0 C | low |
+| ff_passives_high | ff | 1.9 V | 70 C | high |
+
+The rail only reaches the benches that hold one with a source (ref_start, iq). The rectifier
+benches make their own rail.
+
+## 2 Figures
+
+The table gives the figures of `make crossings JOBS=2` with the cells of commit 2a54e3c, each read
+from that corner's own printed line. rise_m10 simulates the extracted core, the
+rest the schematic. The last column gives the row's limit.
+
+| Figure | ss_high | ff_low | ss_passives_low | ff_passives_high | Limit |
+|---|---|---|---|---|---|
+| rise_m10 t_rise_us | 0.674 | 0.666 | 0.613 | 0.721 | at most 1 |
+| rise_m10 t_rise_us at 70 C | 0.763 | 0.666 | 0.709 | 0.721 | at most 1 |
+| isolator offset_max_mv | 12.42 | 7.91 | 12.42 | 7.91 | at most 20 |
+| pv v_pv_mv | 361.9 | 57.2 | 361.9 | 57.2 | 20 to 500 |
+| ref_start t_start_us | 21.01 | 5.77 | 26.66 | 20.96 | at most 20 |
+| pg_dc vth_rise_v | 0.943 | 0.925 | 0.958 | 0.907 | 0.83 to 1.07 |
+| pg_dc hyst_mv | 118.4 | 108.4 | 119.2 | 107.7 | 50 to 150 |
+| pg_ramp t_close_us | 7.27 | 4.48 | 5.54 | 6.00 | at most 20 |
+| clamp_step vrail_peak_v | 1.867 | 1.438 | 2.007 | 1.430 | at most 1.9 |
+| clamp_step ishunt_pre_ok_ua | 0.035 | 147.3 | 0.035 | 178.6 | at most 1 |
+| lim_loop pm_deg | 23.7 | 22.6 | 22.6 | 22.6 | at least 45 |
+| iq iq_na at 1.2 V | 132.2 | 343.3 | 176.7 | 292.5 | at most 200, tt alone |
+| lim_loop limiter_iq_na | 15.2 | 32.9 | 20.2 | 26.6 | at most 30, tt alone |
+
+The rectifier core, its bias, the comparator and the switch hold their rows at every crossing.
+iq and limiter_iq are budgets at the typical corner, so their figures at a fast and hot crossing
+are leakage and not a miss.
+
+## 3 Misses
+
+Three rows miss at a crossing.
+
+- ref_start takes 26.7 us at ss_passives_low, 21.0 us at ss_high and 21.0 us at ff_passives_high.
+  The stop on vref ends the kick early at 0.8 V and ss, with the core current 65% low at
+  ss_passives_low, and late at the other corners. Eleven start-up variants were run and none held
+  every corner and crossing (doc/notes/ref_beta.md, section 4).
+- clamp_step peaks at 2.007 V at ss_passives_low, on the 0.3 mA step. Its cause was not run down.
+  A lower sink resistance needs more detector current for the same trip voltage, which points at
+  the level detector's 10 MOhm res_xhigh_po sink.
+- clamp_gating fails at ff_low and ff_passives_high as it does at ff, because the diode stack's
+  threshold falls with fast and hot transistors (doc/notes/limiter_clamp.md).
+
+limiter_pm misses at every corner and every crossing. These misses are listed in signoff/pending.
+No mismatch samples were run at the crossings.
