@@ -212,8 +212,10 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
      - Limiter anti-windup and over-limit paths made faster; chain_settle bench from Norton fits.
      - chain_settle rows
      - Run: rail peak 1.67, 1.88 and 1.61 V at tt, ss and ff (met); vref error from 20 us on 1.59,
-       2.25 and 2.02% (missed at ss and ff, pending). The overshoot's cause in ref_beta is found
-       (doc/notes/ref_beta.md) and not mended.
+       2.25 and 2.02% (missed at ss and ff, pending). The error comes from the rail, which still
+       walks up at 12 to 20 mV/us after the limiter's hand-over, while gp's capacitance lags it
+       (doc/notes/ref_beta.md, section 5). Four limiter changes that shorten the walk raised the
+       rail peak past 1.9 V at ss and were not kept (doc/notes/limiter_clamp.md).
    * - 16
      - pg bounced when the switch closed.
      - blocks pg_hyst
@@ -254,8 +256,10 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
      - 
      - 
      - make crossings, samples on ref_start and lim_dc
-     - ref_start and lim_dc run with 30 samples at every corner (ref_start_mismatch and lim_dc_rail
-       miss at ss, pending). The crossings and the real-core 30 mV start were not run.
+     - ref_start runs with 30 samples at every corner (ref_start_mismatch misses at ss, pending).
+       lim_dc now starts from 0 V and holds 1.9 V in every sample at tt, ss and ff. ``make
+       crossings`` ran (doc/notes/crossings.md): ref_start and clamp_step miss at some crossings and
+       are listed in pending.
 
 4. Open points
 ==============

@@ -31,4 +31,20 @@ The vin variant gains 3 to 5 points at every conversion corner that was run, and
 With the bulk on vss the converged procedure did not reach a steady state at tt: after 30 passes the
 largest gate shift was still 148 mV (stage 3), and with full steps the shifts of stages 3 and 4
 alternated in sign from pass to pass (scratch copy of the tree with the two bulk terminals changed,
-`signoff sim ... pce_m15 --corner tt`). rail_m16 and rise_m10 were not run with the bulk on vss.
+`signoff sim ... pce_m15 --corner tt`). rail_m16 was not run with the bulk on vss, because its
+steady state rests on the same procedure.
+
+rise_m10 needs no steady state, so both variants were run on the schematic core with `signoff sim
+signoff/sagharvest.toml rise_m10 --schematic` (the vss variant in a scratch copy of the tree with
+the two bulk terminals changed). The next table gives t_rise_us (limit 1 us), each from its own run
+log. At ff and at ss and 70 C neither schematic variant crossed 1.1 V within the run. The L-match
+is tuned to the extracted core, whose RF pins carry 122 fF that the schematic lacks, and in the
+last CI run the extracted vin core crossed within 0.674 us at every corner and at 0.76 us at ss
+and 70 C.
+
+| Corner | Bulk on vss | Bulk on vin |
+|---|---|---|
+| tt | 0.876 | 0.817 |
+| ss | 0.798 | 0.781 |
+| ff | no crossing | no crossing |
+| ss, 70 C | no crossing | no crossing |
