@@ -33,4 +33,101 @@ xdivider  vrail 0 t_lim t_on t_off            divider
 xlimiter  vrail 0 vref t_lim nbias ref_ok     limiter
 rload     vrail 0 {rload}
 
+* --------------------------------------------------------------------------
+* Bench-only Norton source for the balance
+* --------------------------------------------------------------------------
+
+* Fit of the rectifier core at 0 dBm and 3 W/m2, from rect_norton at tt on
+* the schematic core at 15k and 22k (chain_settle.sp). It lifts the rail for
+* the balance operating point only, and is removed before the transient.
+.param inorton = 114u
+.param rnorton = 175k
+ibalance  0      vrail  dc {inorton}
+rbalance  vrail  0      {rnorton}
+
+* limiter start state, set from the balance operating point
+.param vbalance = {vguess}
+.param vgate    = 0
+.param vlead    = 0
+.param vtop     = 0
+
+* --------------------------------------------------------------------------
+* Balance of the limiter loop
+* --------------------------------------------------------------------------
+
+* The lead capacitor charges through the OTA's 50 pA over milliseconds, so
+* the transient starts from an operating point in which the limiter's own
+* loop holds the rail on the Norton source. A failed or unbalanced operating
+* point ends the run before any figure is printed.
+.control
+set noaskquit
+let balanced = 0
+op
+let rail_balance   = v(vrail)
+let gate_balance   = v(xlimiter.gate)
+let lead_balance   = v(xlimiter.lead)
+let top_balance    = v(xlimiter.top)
+let balance_err_mv = 1000*(v(t_lim) - v(vref))
+let ok_level       = v(ref_ok)/v(vrail)
+print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level
+if abs(balance_err_mv) < 10 & ok_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
+  let balanced = 1
+  alterparam vest     = $&rail_balance
+  alterparam vbalance = $&rail_balance
+  alterparam vgate    = $&gate_balance
+  alterparam vlead    = $&lead_balance
+  alterparam vtop     = $&top_balance
+  alterparam inorton  = 0
+  alterparam rnorton  = 1e15
+end
+if balanced = 0
+  echo "limiter balance not found"
+  quit 1
+end
+reset
+
+* steady.inc makes its vectors in the current plot
+setplot const
+.endc
+
 .include steady.inc
+
+* --------------------------------------------------------------------------
+* Limiter start state
+* --------------------------------------------------------------------------
+.ic v(xlimiter.gate)={vgate} v(xlimiter.lead)={vlead} v(xlimiter.top)={vtop}
+
+* --------------------------------------------------------------------------
+* Bench-only lead servo
+* --------------------------------------------------------------------------
+
+* The Norton fit is from another corner and core, so a transconductance on
+* the shunt gate moves the lead charge until the rail sits at its balance,
+* with a time constant of 50 ns against the 10 pF. It is off in every
+* operating point and from 0.2 us before the earliest release of the pulls.
+.param gservo = 200u
+.param tservo = {tsettle - trelease - 0.2u}
+.csparam tservo   = {tservo}
+.csparam vbalance = {vbalance}
+.csparam vgate    = {vgate}
+vservo  servo_on  0  pwl(0 0 1p 1 {tservo} 1 {tservo + 10n} 0)
+bservo  0  xlimiter.gate  i = {gservo}*(v(vrail) - {vbalance})*v(servo_on)
+
+* --------------------------------------------------------------------------
+* Tap error over the window
+* --------------------------------------------------------------------------
+.control
+setplot $steadyplot
+let tservo0 = tservo - 10*period
+meas tran servo_rail avg v(vrail) from=$&tservo0 to=$&tservo
+meas tran servo_gate avg v(xlimiter.gate) from=$&tservo0 to=$&tservo
+let servo_err_mv  = 1000*(servo_rail - vbalance)
+let gate_moved_mv = 1000*(servo_gate - vgate)
+print servo_err_mv gate_moved_mv
+if released
+  let tap_diff = v(t_lim) - v(vref)
+  meas tran tap_diff_avg avg tap_diff from=$&tmeasure to=$&tnext
+  let lim_err_mv = 1000*tap_diff_avg
+  print lim_err_mv
+end
+.endc
