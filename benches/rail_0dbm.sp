@@ -69,8 +69,12 @@ let lead_balance   = v(xlimiter.lead)
 let top_balance    = v(xlimiter.top)
 let balance_err_mv = 1000*(v(t_lim) - v(vref))
 let ok_level       = v(ref_ok)/v(vrail)
-print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level
-if abs(balance_err_mv) < 10 & ok_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
+let lead_drop_mv   = 1000*abs(top_balance - rail_balance) + 1000*abs(gate_balance - lead_balance)
+print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level lead_drop_mv
+
+* A transient operating point, which ngspice falls back on, leaves the lead
+* network charging, and lead_drop_mv then shows it.
+if abs(balance_err_mv) < 10 & lead_drop_mv < 1 & ok_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
   let balanced = 1
   alterparam vest     = $&rail_balance
   alterparam vbalance = $&rail_balance
