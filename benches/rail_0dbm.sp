@@ -45,6 +45,10 @@ rload     vrail 0 {rload}
 ibalance  0      vrail  dc {inorton}
 rbalance  vrail  0      {rnorton}
 
+* bench-only rail hold, closed only for the reference check
+vcheck    check  0      dc 0
+rcheck    vrail  check  1e15
+
 * limiter start state, set from the balance operating point
 .param vbalance = {vguess}
 .param vgate    = 0
@@ -69,12 +73,24 @@ let lead_balance   = v(xlimiter.lead)
 let top_balance    = v(xlimiter.top)
 let balance_err_mv = 1000*(v(t_lim) - v(vref))
 let ok_level       = v(ref_ok)/v(vrail)
+let vref_balance   = v(vref)
 let lead_drop_mv   = 1000*abs(top_balance - rail_balance) + 1000*abs(gate_balance - lead_balance)
 print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level lead_drop_mv
 
-* A transient operating point, which ngspice falls back on, leaves the lead
-* network charging, and lead_drop_mv then shows it.
-if abs(balance_err_mv) < 10 & lead_drop_mv < 1 & ok_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
+* A transient operating point, which ngspice falls back on when the
+* stepping fails, leaves the lead network and the reference short of DC. The
+* lead shows in lead_drop_mv. The reference is solved again on the rail held
+* at the balance, where the loop is open, and must agree within 0.5 mV.
+alter vcheck dc = $&rail_balance
+alter rcheck = 1
+set balanceplot = $curplot
+op
+let vref_check = v(vref)
+set checkplot = $curplot
+setplot $balanceplot
+let ref_shift_mv = 1000*abs({$checkplot}.vref_check - vref_balance)
+print ref_shift_mv
+if abs(balance_err_mv) < 10 & lead_drop_mv < 1 & ref_shift_mv < 0.5 & ok_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
   let balanced = 1
   alterparam vest     = $&rail_balance
   alterparam vbalance = $&rail_balance
