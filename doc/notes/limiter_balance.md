@@ -95,5 +95,7 @@ that converges without the transient fallback, which has not been found.
 
 ### 3.4 Final deck at tt
 
-r5 (`signoff sim signoff/sagharvest.toml rail_0dbm --corner tt -j 1 --out build/r5`) runs the
-final deck at tt. Its figures were not read into this note, so the tt column above is r1's.
+r5 (`signoff sim signoff/sagharvest.toml rail_0dbm --corner tt -j 1 --out build/r5`), extracted
+core with the schematic limiter, runs the final deck at tt. It gives vrail_max_v of 1.653 V,
+drift_pct of 0.0013 %, bias_residual_mv of 0.82 mV, lim_err_mv of 3.09 mV, ref_shift_mv under
+0.1 uV and gate_moved_mv of -2.81 mV, so every rail_0dbm row is met at tt.
