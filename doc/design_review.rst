@@ -197,8 +197,8 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
      - rows \*_residual and \*_drift; tests/test_steady.py, with a start 30 mV off
      - Run in the CI run of 2026-12-23: every residual row is met (worst 1.80 mV, rail_m16 at ss)
        and every drift row (worst 0.62%, pce_m5 at ss), on the extracted core. The 30 mV start
-       lands within 1 mV of the known equilibrium of a synthetic core. A pce_m15 run started 30 mV
-       off on the real core was not run.
+       lands within 1 mV of the known equilibrium of a synthetic core. pce_m15 on the extracted core
+       started 30 mV off gives 38.263% against 38.253% at tt (doc/notes/steady_state.md).
    * - 14
      - Rectifier NMOS bulks on vss undo the photocell through the body effect.
      - degrades margin
@@ -259,7 +259,7 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
      - ref_start runs with 30 samples at every corner (ref_start_mismatch misses at ss, pending).
        lim_dc now starts from 0 V and holds 1.9 V in every sample at tt, ss and ff. ``make
        crossings`` ran (doc/notes/crossings.md): ref_start and clamp_step miss at some crossings and
-       are listed in pending.
+       are listed in pending. The 30 mV start on the real core is run (finding 13).
 
 4. Open points
 ==============

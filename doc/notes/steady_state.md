@@ -37,6 +37,19 @@ In the CI run of 2026-12-23 every steady bench released, on the extracted core a
 The worst bias residual was 1.80 mV (rail_m16 at ss) and the worst drift 0.62% (pce_m5 at ss),
 against 5 mV and 1%.
 
+On the real core the same answer is reached from a start 30 mV off. `signoff sim
+signoff/sagharvest.toml pce_m15 --corner tt --at gate_start=0,0.03` (extracted core) started every
+gate at its bias node and 30 mV above it. The next table gives each run's own figures.
+
+| Run | gate_start | Passes | PCE | Rail | Bias residual | Drift |
+|---|---|---|---|---|---|---|
+| tt | 0 | 14 | 38.253% | 1.5554 V | 1.70 mV | 0.48% |
+| tt | 30 mV | 9 | 38.263% | 1.5556 V | 1.75 mV | 0.79% |
+| tt, 70 C | 0 | 13 | 27.716% | 1.3240 V | 1.07 mV | 0.49% |
+| tt, 70 C | 30 mV | 18 | 27.713% | 1.3239 V | 1.07 mV | 0.45% |
+
+Both starts agree within 0.01 points of PCE and 0.2 mV of rail.
+
 ## 3 Failures met
 
 The first procedure started every pass afresh from averaged stage nodes. Each restart dragged the
