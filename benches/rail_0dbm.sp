@@ -39,17 +39,13 @@ rload     vrail 0 {rload}
 
 * Fit of the rectifier core at 0 dBm and 3 W/m2, from rect_norton at tt on
 * the schematic core at 15k and 22k (chain_settle.sp). It lifts the rail for
-* the balance operating point only, and is removed before the transient.
+* the balance run only, and is removed before the transient.
 .param inorton = 114u
 .param rnorton = 175k
 ibalance  0      vrail  dc {inorton}
 rbalance  vrail  0      {rnorton}
 
-* bench-only rail hold, closed only for the reference check
-vcheck    check  0      dc 0
-rcheck    vrail  check  1e15
-
-* limiter start state, set from the balance operating point
+* limiter start state, set from the balance run
 .param vbalance = {vguess}
 .param vgate    = 0
 .param vlead    = 0
@@ -60,38 +56,34 @@ rcheck    vrail  check  1e15
 * --------------------------------------------------------------------------
 
 * The lead capacitor charges through the OTA's 50 pA over milliseconds, so
-* the transient starts from an operating point in which the limiter's own
-* loop holds the rail on the Norton source. A failed or unbalanced operating
-* point ends the run before any figure is printed.
+* the transient starts from the state that the limiter's own loop reaches
+* on the Norton source with the RF off, 300 ms after a power-up from 0 V.
+* An operating point does not serve: at ss every stepping fails and the
+* transient operating point that ngspice falls back on leaves the reference
+* and the lead network short of DC. A balance that fails a check ends the
+* run before any figure is printed.
 .control
 set noaskquit
 let balanced = 0
-op
-let rail_balance   = v(vrail)
-let gate_balance   = v(xlimiter.gate)
-let lead_balance   = v(xlimiter.lead)
-let top_balance    = v(xlimiter.top)
-let balance_err_mv = 1000*(v(t_lim) - v(vref))
-let ok_level       = v(ref_ok)/v(vrail)
-let vref_balance   = v(vref)
+alterparam ton = 1
+reset
+save vrail vref t_lim ref_ok xlimiter.gate xlimiter.lead xlimiter.top
+tran 1u 300m 0 20u uic
+meas tran rail_early find v(vrail) at=200m
+delete all
+let last           = length(time) - 1
+let rail_balance   = v(vrail)[last]
+let gate_balance   = v(xlimiter.gate)[last]
+let lead_balance   = v(xlimiter.lead)[last]
+let top_balance    = v(xlimiter.top)[last]
+let balance_err_mv = 1000*(v(t_lim)[last] - v(vref)[last])
+let ok_level       = v(ref_ok)[last]/rail_balance
 let lead_drop_mv   = 1000*abs(top_balance - rail_balance) + 1000*abs(gate_balance - lead_balance)
-print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level lead_drop_mv
-
-* A transient operating point, which ngspice falls back on when the
-* stepping fails, leaves the lead network and the reference short of DC. The
-* lead shows in lead_drop_mv. The reference is solved again on the rail held
-* at the balance, where the loop is open, and must agree within 0.5 mV.
-alter vcheck dc = $&rail_balance
-alter rcheck = 1
-set balanceplot = $curplot
-op
-let vref_check = v(vref)
-set checkplot = $curplot
-setplot $balanceplot
-let ref_shift_mv = 1000*abs({$checkplot}.vref_check - vref_balance)
-print ref_shift_mv
-if abs(balance_err_mv) < 10 & lead_drop_mv < 1 & ref_shift_mv < 0.5 & ok_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
+let settle_mv      = 1000*abs(rail_balance - rail_early)
+print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level lead_drop_mv settle_mv
+if abs(balance_err_mv) < 10 & lead_drop_mv < 1 & settle_mv < 1 & ok_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
   let balanced = 1
+  alterparam ton      = 0
   alterparam vest     = $&rail_balance
   alterparam vbalance = $&rail_balance
   alterparam vgate    = $&gate_balance
