@@ -247,10 +247,12 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
    * - 20
      - rail_0dbm read the rail while the precise loop was far from balance.
      - overstates margin
-     - Not built. A bench servo on the shunt gate was tried and removed, because the divider and the
-       reference settle over tens of microseconds, far past the bench's window.
-     - a row on t_lim - vref
-     - Not run. See section 4.
+     - The bench starts the shunt gate, the lead capacitor and the rail where the limiter's own loop
+       sits after a 300 ms power-up on a Norton source with the RF off
+       (doc/notes/limiter_balance.md).
+     - rail_0dbm_balance, t_lim - vref over the window within 5 mV
+     - Run: t_lim - vref 3.10, 3.24 and 2.95 mV at tt, ss and ff, and rail_0dbm 1.653, 1.679 and
+       1.623 V, every rail_0dbm row met.
    * - 3, 8
      - Held over: pce_m15 started 30 mV off, range crossings, mismatch on start-up and limiter.
      - 
