@@ -12,10 +12,15 @@
 * switch closes on a Miller plateau and vsw charges in about a microsecond.
 * A hard pull dumps the vsw load onto the rail at once and dips it by about
 * 9%. The long devices hang off the rail, not pg, to keep pg's load small.
+* The pg device sits at the bottom of the stack. While pg is low the long
+* devices then rest at the gate's level with no channel, and a rail edge
+* moves them with the rail. With pg's device on top they rested inverted
+* at vss, and a 1 V rail edge pumped their channel charge into the inner
+* nodes (11 V at ff in rail_step).
 xmp_gate    gate   pg     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_gate    gate   pg     limit1 vss    sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_limit1  limit1 vdd    limit2 vss    sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xmn_limit2  limit2 vdd    vss    vss    sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmn_limit1  gate   vdd    limit1 vss    sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmn_limit2  limit1 vdd    limit2 vss    sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmn_gate    limit2 pg     vss    vss    sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clamp inverter
 xmp_clampdrv pgb   pg     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
