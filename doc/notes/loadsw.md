@@ -9,58 +9,85 @@ lift vsw to 0.8 V across the 1 MOhm load, so an NMOS clamp on vsw, driven from p
 vsw near 0 V while pg is low.
 
 The gate is pulled up by a 4/0.5 um PMOS, so the switch opens fast on a brown-out. It is pulled down
-by a 2/0.5 um NMOS in series with two always-on nfet_01v8 of 0.5/20 um, whose gates are on the rail.
-The pull-down current (about 0.1 to 0.4 uA over the corners and rails) slews the gate onto the
-switch's Miller plateau, and vsw charges in about a microsecond instead of a few nanoseconds.
+by two always-on nfet_01v8 of 0.5/20 um in series, whose gates are on the rail, and a 2/0.5 um NMOS
+on pg at the foot of the stack. The pull-down current (about 0.1 to 0.4 uA over the corners and
+rails) slews the gate onto the switch's Miller plateau, and vsw charges in about a microsecond
+instead of a few nanoseconds. The PDK's continuous nfet_01v8 models end at a length of 20.2 um,
+so the 40 um of channel cannot be one device.
+
+While pg is low the pg device is off, and the two long devices rest at the gate's level, which is
+the rail, with no channel under them. A rail edge then moves the stack with the rail.
 
 ## 2 Inrush
 
-With the former driver the switch closed in nanoseconds. The 1 pF on vsw then shared its charge
-with the 10 pF on the rail, a dip of about 9% (85 mV at 0.95 V) in pg_dc, against a hysteresis of
-50 mV at least. With the slow pull-down the dip is a few millivolts.
+With the first driver the switch closed in nanoseconds. The 1 pF on vsw then shared its charge with
+the 10 pF on the rail, a dip of 35 to 53 mV in pg_dc's circuit, against a hysteresis of 50 mV at
+least. With the slow pull-down the dip is a few millivolts.
 
-The next table gives the rail dip after pg's rising edge, the time from that edge until vsw passes
-90% of the rail, and the hysteresis, in pg_dc's circuit (1 MOhm and 1 pF on vsw, 10 pF on the rail
-through 1 kOhm) with the present reference and comparator and each driver. The figures come from
-scratch ngspice runs of the pg_dc deck with a 50 ns largest step and the sample headers of
-`signoff sim signoff/sagharvest.toml pg_dc --samples 30`, on the schematic. The sign-off bench takes
-2 us steps, which can miss the former driver's dip of a few tens of nanoseconds.
+The next table gives the rail dip after pg's rising edge (the rail at the edge less its least
+value in the following 2 us), the time from that edge until vsw passes 90% of the rail, and the
+hysteresis, in pg_dc's circuit (1 MOhm and 1 pF on vsw, 10 pF on the rail through 1 kOhm), for the
+stack with the pg device on top (the previous order) and at the foot (the present order). The
+figures come from scratch ngspice runs of the decks that `signoff sim signoff/sagharvest.toml pg_dc
+--samples 30` wrote, with a 50 ns largest step, on the schematic. The sign-off bench takes 2 us
+steps, which can miss a dip of a few tens of nanoseconds.
 
-| Sample | Dip, former (mV) | Dip, present (mV) | vsw at 90%, former (us) | vsw at 90%, present (us) | Hysteresis, former (mV) | Hysteresis, present (mV) |
-|---|---|---|---|---|---|---|
-| tt sample 1 | 35.3 | 7.5 | 0.019 | 0.37 | 96.3 | 115 |
-| ss sample 1 | 43.5 | 6.7 | 0.012 | 0.63 | 97.6 | 121 |
-| ss sample 21 | 40.7 | 5.5 | 0.015 | 0.73 | 98.9 | 122 |
-| ff sample 2 | 53.2 | 5.7 | 0.010 | 0.17 | 84.8 | 109 |
-| ff sample 10 | 35.4 | 5.8 | 0.019 | 0.16 | 93.8 | 114 |
+| Sample | Dip, pg on top (mV) | Dip, pg at foot (mV) | vsw at 90%, pg on top (us) | vsw at 90%, pg at foot (us) | Hysteresis, pg at foot (mV) |
+|---|---|---|---|---|---|
+| tt sample 1 | 5.9 | 6.1 | 0.40 | 0.60 | 112.2 |
+| ss sample 1 | 5.5 | 5.6 | 0.69 | 0.91 | 121.4 |
+| ss sample 21 | 6.2 | 6.5 | 0.61 | 0.81 | 123.7 |
+| ff sample 2 | 4.6 | 3.4 | 0.19 | 0.37 | 108.2 |
+| ff sample 10 | 6.8 | 4.7 | 0.15 | 0.30 | 116.1 |
 
-The remaining dip of 5 to 7 mV is well under the smallest hysteresis of 50 mV.
+The dip of 3 to 7 mV is well under the smallest hysteresis of 50 mV. With the pg device at the foot
+the switch reaches 90% 0.15 to 0.22 us later. The likely cause is that the stack's inner nodes rest
+near the rail while pg is low and must be discharged first, which was not separated by a run.
 
 ## 3 Figures
 
-The table gives the sign-off figures that the driver bears on, from the schematic, each read from
-its corner's own run log. pg_switch comes from `signoff sim signoff/sagharvest.toml pg_ramp
---corner tt,ss,ff`, pg_hyst from `signoff sim signoff/sagharvest.toml pg_dc --samples 30` (30
-samples at each corner) and the whole chain as given below the table.
+The table gives the sign-off figures that the driver bears on, each read from its corner's own run
+log. pg_switch comes from `signoff sim signoff/sagharvest.toml pg_ramp --corner tt,ss,ff`, pg_hyst
+from `signoff sim signoff/sagharvest.toml pg_dc --samples 30` (30 samples at each corner), both on
+the schematic. rail_step comes from `signoff sim signoff/sagharvest.toml rail_step --corner ff -j 1`
+and `--corner tt`, on the extracted rectifier core with the control blocks' schematics.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pg_ramp t_close_us (limit 0 to 20) | 5.47 | 7.27 | 4.48 |
-| pg_dc hyst_mv, least and greatest of 30 samples (limit 50 to 150) | 110.0 to 119.2 | 117.5 to 123.2 | 104.0 to 113.0 |
-| main t_on_us (limit 21) | 5.08 | 4.64 | 10.04 |
-| main t_pg_us | 4.91 | 4.48 | 9.93 |
-| main vrail_peak_v (limit 1.9) | 1.457 | 1.550 | 1.244 |
+| pg_ramp t_close_us (limit 0 to 20) | 5.66 | 7.49 | 4.59 |
+| pg_ramp t_pg_us | 5.27 | 7.00 | 4.32 |
+| pg_dc hyst_mv, least and greatest of 30 samples (limit 50 to 150) | 110.0 to 120.2 | 117.0 to 123.2 | 106.1 to 114.1 |
+| rail_step vrail_peak_v (limit 1.9) | 1.734 | not rerun | no value (section 5) |
 
-The main figures come from `signoff sim signoff/sagharvest.toml main --corner tt`, `--corner ss` and
-`--corner ff`. The former design gave 5.4, 6.2 and 4.8 us in pg_ramp and 2.12, 2.29 and 2.90 us in
-main (README results). The whole chain now takes 2 to 7 us longer to its switched rail. Almost all of
-it is pg, not the switch (vsw follows pg by 0.1 to 0.2 us in main). The likely cause is the larger
-vref overshoot of the present reference (section 5 of doc/notes/ref_beta.md), which holds the
-comparator below its threshold for longer; vref was not saved in these runs, so this is not shown.
+With the pg device on top, the same pg_ramp command gave a t_close_us of 5.47, 7.27 and 4.48 and a
+t_pg_us of 5.20, 7.00 and 4.35 at tt, ss and ff. The switch's own share (t_close_us less t_pg_us)
+was 0.27, 0.27 and 0.13 us and is now 0.39, 0.49 and 0.27 us. For that order signoff/pending gives
+a rail_step peak of 1.73 V at tt and 1.92 V at ss. The first driver gave 5.4, 6.2 and 4.8 us in
+pg_ramp (README results), so the later rise is pg, not the switch.
 
 The on-resistance was not rerun. The switch device is unchanged and its gate still settles at vss,
 so the figure above (about 85 Ohm at ss and 0 C and 1.1 V, scratch ngspice runs of the device at
 each corner) stands.
+
+### 3.1 Switch delay in chain_settle at ff
+
+chain_settle was run at ff as a scratch copy that also measures pg's rising edge and the time at
+which vsw passes 90% of the rail (`signoff sim build/scratch.toml chain_settle_pg --corner ff -j 1`,
+schematic). The next table gives the figures of both orders.
+
+| Figure at ff | pg on top | pg at foot |
+|---|---|---|
+| 0 dBm, pg rising (us) | 4.28 | 4.28 |
+| 0 dBm, vsw at 90% of the rail after pg (us) | 0.09 | 0.19 |
+| 0 dBm, vsw at 1.1 V, t_on_0dbm_us | 4.37 | 4.48 |
+| -10 dBm, vsw at 90% of the rail (us) | 6.76 | 6.82 |
+| -10 dBm, vsw at 1.1 V, t_on_m10_us | 10.00 | 9.85 |
+
+At -10 dBm vsw follows the rail at 90% from 6.8 us, but reaches 1.1 V only 3 us later, as the rail
+itself climbs to it. The time to a switched rail of 1.1 V is set there by the rail's rise, not by
+the switch, whose own delay after pg is 0.09 and 0.19 us at 0 dBm. main prints t_rail_us, the time at which
+the rail passes 1.1 V, beside t_on_us, so the switch's share of main's delay at ff can be read
+from that bench's own log. main was not run for this note.
 
 ## 4 Failures
 
@@ -69,12 +96,38 @@ well, but it put about 30 um² of gate on pg. pg then rose slowly enough that th
 back in two ff samples, and one ss sample stopped ngspice with "out of range for ^". Two devices of
 0.42/20 um in series failed the operating point at ss with a singular matrix at the floating node
 between them, and a single 0.42/20 um device did the same. The long devices now hang off the rail
-with their gates on the rail, so they carry no pg load and no node floats.
+with their gates on the rail, so they carry no pg load.
 
-## Open: rail_step at ff
+With the pg device on top of the stack and the long devices below it, the long devices rested
+inverted at vss while pg was low. Their inner nodes had no capacitance of their own beyond about
+1 fF of junction, while the model's charge partition gives a saturated device's drain a share of
+the channel charge that follows the gate, not the drain. rail_step at ff stopped at 0.686 us in its
+second case (-30 dBm to 0 dBm) with a time step too small at the source of xmn_limit2. In a scratch
+run of that case alone, where the rail rises from 0 to 1 V in about 40 ns, limit2 rose to 11 V
+with the rail at 0.7 V and limit1 to 3.6 V. The pg device was moved to the foot of the stack, and
+in the same scratch run the inner nodes then stay below the rail (0.82 and 1.13 V at a 1.28 V
+rail). The run still stops (section 5).
 
-`signoff sim signoff/sagharvest.toml rail_step --corner ff` on the extracted core stopped at
-0.69 us with a time step too small at the source of xmn_limit2, the lower always-on device of the
-gate pull-down stack, so rail_step gives no value at ff. The node between the two 0.5/20 um devices
-has almost no capacitance of its own. The cause is not yet analysed and the row stands in
-signoff/pending.
+## 5 Open: rail_step at ff
+
+`signoff sim signoff/sagharvest.toml rail_step --corner ff -j 1` still stops, at 0.673 us in the
+second case (-30 dBm to 0 dBm), with a time step too small at a body node of xmn_limit2, so ff
+gives no value. The stop does not come from the load switch. Scratch runs of that case alone, in
+the deck signoff wrote for ff, stop between 0.55 and 0.69 us in every form of the driver that was
+tried and with no load switch at all, as the next table shows.
+
+| Load switch in the scratch run | Stop (us) | Node named |
+|---|---|---|
+| pg on top (previous) | 0.677 | xmn_limit2 source |
+| pg at foot (present) | 0.680 | xmn_limit2 body |
+| pg at foot, 0.5/8 um long devices | 0.676 | xmn_limit2 body |
+| one 0.5/20 um device above pg's | 0.678 | xmn_limit body |
+| first driver, no long devices | 0.686 | limiter xhstr1 body |
+| first driver, no switch device | below 1 ps steps from 0.549, ended | none |
+| none (1 MOhm on vsw) | below 1 ps steps from 0.548, ended | none |
+
+The rail is then at 1.27 to 1.30 V and rising at about 3 V/us, the coarse clamp's trip node is at
+0.62 V and ref_ok is low. As diagnostics only, the first driver's run also stopped with
+`.option method=gear` (0.673 us) and with `.option rshunt=1e12` (0.675 us), so neither the
+integration method nor a node without a DC path is the likely cause. The cause lies outside the
+load switch and has not been found. The row stands in signoff/pending.
