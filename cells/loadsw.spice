@@ -12,6 +12,7 @@
 * switch closes on a Miller plateau and vsw charges in about a microsecond.
 * A hard pull dumps the vsw load onto the rail at once and dips it by about
 * 9%. The long devices hang off the rail, not pg, to keep pg's load small.
+* The 40 um is two devices because the continuous models end at 20.2 um.
 * The pg device sits at the bottom of the stack. While pg is low the long
 * devices then rest at the gate's level with no channel, and a rail edge
 * moves them with the rail. With pg's device on top they rested inverted
