@@ -15,8 +15,9 @@ rails) slews the gate onto the switch's Miller plateau, and vsw charges in about
 instead of a few nanoseconds. The PDK's continuous nfet_01v8 models end at a length of 20.2 um,
 so the 40 um of channel cannot be one device.
 
-While pg is low the pg device is off, and the two long devices rest at the gate's level, which is
-the rail, with no channel under them. A rail edge then moves the stack with the rail.
+While pg is low the pg device is off, and the two long devices rest between the gate's level,
+which is the rail, and a threshold below it, with little channel under them (limit1 at 1.13 V and
+limit2 at 0.82 V with a 1.28 V rail at ff). A rail edge then moves the stack with the rail.
 
 ## 2 Inrush
 
