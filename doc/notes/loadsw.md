@@ -50,15 +50,16 @@ near the rail while pg is low and must be discharged first, which was not separa
 The table gives the sign-off figures that the driver bears on, each read from its corner's own run
 log. pg_switch comes from `signoff sim signoff/sagharvest.toml pg_ramp --corner tt,ss,ff`, pg_hyst
 from `signoff sim signoff/sagharvest.toml pg_dc --samples 30` (30 samples at each corner), both on
-the schematic. rail_step comes from `signoff sim signoff/sagharvest.toml rail_step --corner ff -j 1`
-and `--corner tt`, on the extracted rectifier core with the control blocks' schematics.
+the schematic. rail_step comes from `signoff sim signoff/sagharvest.toml rail_step --corner ff -j 1`,
+`--corner tt` and `--corner ss`, on the extracted rectifier core with the control blocks'
+schematics. At ss it misses by 21 mV as before, on the standby step with 10 pF of storage.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | pg_ramp t_close_us (limit 0 to 20) | 5.66 | 7.49 | 4.59 |
 | pg_ramp t_pg_us | 5.27 | 7.00 | 4.32 |
 | pg_dc hyst_mv, least and greatest of 30 samples (limit 50 to 150) | 110.0 to 120.2 | 117.0 to 123.2 | 106.1 to 114.1 |
-| rail_step vrail_peak_v (limit 1.9) | 1.734 | not rerun | no value (section 5) |
+| rail_step vrail_peak_v (limit 1.9) | 1.734 | 1.921 | no value (section 5) |
 
 With the pg device on top, the same pg_ramp command gave a t_close_us of 5.47, 7.27 and 4.48 and a
 t_pg_us of 5.20, 7.00 and 4.35 at tt, ss and ff. The switch's own share (t_close_us less t_pg_us)
