@@ -131,5 +131,8 @@ tried and with no load switch at all, as the next table shows.
 The rail is then at 1.27 to 1.30 V and rising at about 3 V/us, the coarse clamp's trip node is at
 0.62 V and ref_ok is low. As diagnostics only, the first driver's run also stopped with
 `.option method=gear` (0.673 us) and with `.option rshunt=1e12` (0.675 us), so neither the
-integration method nor a node without a DC path is the likely cause. The cause lies outside the
-load switch and has not been found. The row stands in signoff/pending.
+integration method nor a node without a DC path is the likely cause. On the schematic core,
+`signoff sim signoff/sagharvest.toml rail_step --corner ff --schematic -j 1` runs all four cases
+to their end with the present driver (peaks of 1.337, 1.337, 1.338 and 1.341 V), and gives no row
+value only because the stress probes carry the extracted core's names. The stop therefore comes
+with the extracted core and lies outside the load switch. Its cause has not been found. The row stands in signoff/pending.
