@@ -52,7 +52,8 @@ log. pg_switch comes from `signoff sim signoff/sagharvest.toml pg_ramp --corner 
 from `signoff sim signoff/sagharvest.toml pg_dc --samples 30` (30 samples at each corner), both on
 the schematic. rail_step comes from `signoff sim signoff/sagharvest.toml rail_step --corner ff -j 1`,
 `--corner tt` and `--corner ss`, on the extracted rectifier core with the control blocks'
-schematics. At ss it misses by 21 mV as before, on the standby step with 10 pF of storage.
+schematics. At ss it misses by 21 mV as before, on the standby step with 10 pF of storage. main
+comes from `signoff sim signoff/sagharvest.toml main --corner ff -j 1`, with the same split.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -60,6 +61,9 @@ schematics. At ss it misses by 21 mV as before, on the standby step with 10 pF o
 | pg_ramp t_pg_us | 5.27 | 7.00 | 4.32 |
 | pg_dc hyst_mv, least and greatest of 30 samples (limit 50 to 150) | 110.0 to 120.2 | 117.0 to 123.2 | 106.1 to 114.1 |
 | rail_step vrail_peak_v (limit 1.9) | 1.734 | 1.921 | no value (section 5) |
+| main t_on_us (limit 21) | not rerun | not rerun | 17.26 |
+| main t_pg_us | not rerun | not rerun | 11.29 |
+| main vrail_peak_v (limit 1.9) | not rerun | not rerun | 1.231 |
 
 With the pg device on top, the same pg_ramp command gave a t_close_us of 5.47, 7.27 and 4.48 and a
 t_pg_us of 5.20, 7.00 and 4.35 at tt, ss and ff. The switch's own share (t_close_us less t_pg_us)
@@ -87,9 +91,12 @@ schematic). The next table gives the figures of both orders.
 
 At -10 dBm vsw follows the rail at 90% from 6.8 us, but reaches 1.1 V only 3 us later, as the rail
 itself climbs to it. The time to a switched rail of 1.1 V is set there by the rail's rise, not by
-the switch, whose own delay after pg is 0.09 and 0.19 us at 0 dBm. main prints t_rail_us, the time at which
-the rail passes 1.1 V, beside t_on_us, so the switch's share of main's delay at ff can be read
-from that bench's own log. main was not run for this note.
+the switch, whose own delay after pg is 0.09 and 0.19 us at 0 dBm.
+
+In main at ff the rail first passes 1.1 V at 0.82 us (t_rail_us), pg rises at 11.29 us and vsw
+passes 1.1 V at 17.26 us. main saves no waveform, so whether the rail stood below 1.1 V at pg's
+edge, as in chain_settle at -10 dBm, was not seen, and the switch's share of those 6 us is not
+separated.
 
 ## 4 Failures
 
