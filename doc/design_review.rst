@@ -266,10 +266,11 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
 4. Open points
 ==============
 
-The rail_0dbm row misses on the extracted core (2.26 V at ss) since the L-match was found again on
-it: the bench starts with ref_ok high, where the coarse clamp is disabled, and the shunt gate's
-start at its balance (finding 20) is not built. limiter_pm misses on the rectifier's real output
-resistance. rail_step gave no value in the CI run, because its stress probes used schematic names
-that the extracted core lacks; they are renamed, and the bench then stops at ff with a time step
-too small in the load switch's pull-down stack (doc/notes/loadsw.md). The loss model, two circuit faults and the
-datasheet are not built. Each of these stands in signoff/pending.
+limiter_pm misses on the rectifier's real output resistance. After the limiter's hand-over the rail
+walks up to the limit at about 20 mV/us, which leaves vref above its 2% band at 20 us at ss and ff
+(chain_vref_settle) and sets the whole chain's 17 us start-up at ff; every faster walk that was run
+took the rail past 1.9 V at ss (doc/notes/limiter_clamp.md). rail_step stops at ff with a time step
+too small in its step from -30 dBm, on the extracted core only and with or without the load switch
+(doc/notes/loadsw.md). ref_start misses at three range crossings and clamp_step at one
+(doc/notes/crossings.md). The loss model, two circuit faults and the datasheet are not built. Each
+of these stands in signoff/pending.
