@@ -212,7 +212,7 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
      - Limiter anti-windup and over-limit paths made faster; chain_settle bench from Norton fits.
      - chain_settle rows
      - Run: rail peak 1.67, 1.88 and 1.61 V at tt, ss and ff (met); vref error from 20 us on 1.59,
-       2.25 and 2.02% (missed at ss and ff, pending). The error comes from the rail, which still
+       2.28 and 2.02% (missed at ss and ff, pending). The error comes from the rail, which still
        walks up at 12 to 20 mV/us after the limiter's hand-over, while gp's capacitance lags it
        (doc/notes/ref_beta.md, section 5). Four limiter changes that shorten the walk raised the
        rail peak past 1.9 V at ss and were not kept (doc/notes/limiter_clamp.md).
@@ -222,20 +222,20 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
      - The switch gate is slew-limited and pgcomp has a Schmitt output. The two ss misses were in
        fact ref_ok's edges on samples with a low vref (doc/notes/pgcomp.md).
      - pg_hyst at every sample
-     - Run: 104 to 123 mV over 30 samples at each corner (met).
+     - Run: 106 to 123 mV over 30 samples at each corner (met).
    * - 17
      - No mismatch margin on the power-good threshold.
      - blocks pg_rise
      - Source-degenerated reference mirrors; vref sigma 10.0, 11.8 and 8.9 mV at tt, ss and ff.
      - pg_rise_3sigma, 30 samples, every corner
-     - Run: 0.863, 0.854 and 0.861 V at tt, ss and ff (met). The 8 mV at 3 sigma of the budget is
+     - Run: 0.863, 0.855 and 0.863 V at tt, ss and ff (met). The 8 mV at 3 sigma of the budget is
        still not reached.
    * - 18
      - rail_step never stepped from a regulated rail.
      - blocks the rail range
      - A step from the -15 dBm fit to the 0 dBm fit after 20 us of regulation in chain_settle.
      - chain_step_peak
-     - Run: 1.29, 1.49 and 0.96 V at tt, ss and ff (met). rail_step's standby cases stay pending.
+     - Run: 1.30, 1.50 and 0.96 V at tt, ss and ff (met). rail_step's standby cases stay pending.
    * - 19
      - lim_loop fed the rail from 10 kOhm at every point.
      - limiter_pm can pass on the wrong plant

@@ -44,10 +44,9 @@ spec/table.md). Worst is the figure at the corner named under Where. Status is s
 marked "on the schematic" ran on schematic netlists of the control blocks, and every other row that
 instantiates rect_core simulated the extracted core (the pv and isolator benches instantiate the
 core's photocell and isolator subcircuits from their schematic files). sagharvest.toml ended
-SIGNOFF OPEN (45 of 53 items passed), with every miss in signoff/pending, and rect_core.toml ended
+SIGNOFF OPEN (47 of 54 items passed), with every miss in signoff/pending, and rect_core.toml ended
 SIGNOFF PASS: DRC clean, LVS matched, the planted layout fault caught, and rise_m10 met on the
-extracted core. The run took 38.6 minutes on 8 cores, over the 30-minute aim, mostly in main at ff
-(doc/notes/run_times.md).
+extracted core. The run took 25.2 minutes on 8 cores (doc/notes/run_times.md).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -57,8 +56,8 @@ extracted core. The run took 38.6 minutes on 8 cores, over the 30-minute aim, mo
 | rail drift over the last 1 us of settling, -16 dBm bench | at most 1 | 0.36265 | % | tt | met |
 | PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core (over-compensation and reverse leakage) | at least 10 | 30.396 | % | ff | met |
 | rail drift over the last 1 us of settling, -5 dBm bench | at most 1 | 0.61737 | % | ss | met |
-| Rail peak at 0 dBm into 1 MOhm, PV 3 W/m2, extracted core with schematic limiter | at most 1.9 | 2.2614 | V | ss | missed on the schematic |
-| rail drift over the last 1 us of settling, 0 dBm bench | at most 1 | 0.013288 | % | ss | met on the schematic |
+| Rail peak at 0 dBm into 1 MOhm, PV 3 W/m2, extracted core with schematic limiter | at most 1.9 | 1.6793 | V | ss | met on the schematic |
+| rail drift over the last 1 us of settling, 0 dBm bench | at most 1 | 0.001334 | % | tt | met on the schematic |
 | Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, PV bias at its operating point, extracted core | at most 1 | 0.67398 | us | ss | met |
 | PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core, slow process at 70 C | at least 15 | 24.215 | % | ss temp=70 | met |
 | rail drift over the last 1 us of settling, -15 dBm bench, slow process at 70 C | at most 1 | 0.47617 | % | ss temp=70 | met |
@@ -67,15 +66,15 @@ extracted core. The run took 38.6 minutes on 8 cores, over the 30-minute aim, mo
 | Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V at -10 dBm, extracted core, slow process at 70 C | at most 1 | 0.76306 | us | ss temp=70 | met |
 | PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core, fast process at 0 C | at least 10 | 34.068 | % | ff temp=0 | met |
 | rail drift over the last 1 us of settling, -5 dBm bench, fast process at 0 C | at most 1 | 0.017331 | % | ff temp=0 | met |
-| Power-good rising threshold, untrimmed, over corners and mismatch, schematic | at least 0.83, at most 1.07 | 0.87893 | V | ss sample 23 | met on the schematic |
-| Power-good hysteresis, over corners and mismatch, schematic | at least 50, at most 150 | 123.16 | mV | ss sample 5 | met on the schematic |
-| Switch closes after the rail crosses the rising threshold, on a 0 to 1.5 V ramp over 100 us, schematic | at least 0, at most 20 | 4.4784 | us | ff | met on the schematic |
+| Power-good rising threshold, untrimmed, over corners and mismatch, schematic | at least 0.83, at most 1.07 | 0.87964 | V | ss sample 23 | met on the schematic |
+| Power-good hysteresis, over corners and mismatch, schematic | at least 50, at most 150 | 123.22 | mV | ss sample 29 | met on the schematic |
+| Switch closes after the rail crosses the rising threshold, on a 0 to 1.5 V ramp over 100 us, schematic | at least 0, at most 20 | 4.5933 | us | ff | met on the schematic |
 | Reference, divider, limiter, comparator and driver together at a 1.2 V rail, typical corner, schematic | at most 200 | 160.11 | nA | tt vdd=1.2 | met on the schematic |
-| Whole chain: RF on to switched rail above 1.1 V, typical corner | at most 21 | 5.3037 | us | tt | met on the schematic |
-| Whole chain: RF on to switched rail above 1.1 V, every corner | at most 21 | 17.419 | us | ff | met on the schematic |
-| Whole chain: rail peak from RF on until the end of the run, within the 0 to 1.9 V rail range | at most 1.9 | 1.527 | V | ss | met on the schematic |
+| Whole chain: RF on to switched rail above 1.1 V, typical corner | at most 21 | 5.3864 | us | tt | met on the schematic |
+| Whole chain: RF on to switched rail above 1.1 V, every corner | at most 21 | 17.316 | us | ff | met on the schematic |
+| Whole chain: rail peak from RF on until the end of the run, within the 0 to 1.9 V rail range | at most 1.9 | 1.5429 | V | ss | met on the schematic |
 | Limiter loop phase margin, worst over the rail capacitance and shunt current ranges | at least 45 | 22.598 | deg | ff | missed on the schematic |
-| Reference within 1% of its final value after the rail steps from 0 V to vdd (1 us edge) | at most 20 | 17.364 | us | tt | met on the schematic |
+| Reference within 1% of its final value after the rail steps from 0 V to vdd (1 us edge) | at most 20 | 17.327 | us | tt | met on the schematic |
 | Loss model PCE at -15 dBm against the extracted transistors, \|difference\| in percentage points | at most 3 |  | pp |  | not measured |
 | Differential S11 at 920 MHz and -15 dBm, typical corner, extracted | at most -10 | -23.59 | dB | tt | met (stretch) |
 | PCE at -20 dBm into 200 kOhm, PV 3 W/m2, typical corner | at least 25 | 24.221 | % | tt | missed (stretch) |
@@ -87,7 +86,8 @@ extracted core. The run took 38.6 minutes on 8 cores, over the 30-minute aim, mo
 | Largest projected final move of a photocell or gate node, -16 dBm bench, slow process at 70 C | at most 5 | 0.87183 | mV | ss temp=70 | met |
 | Largest projected final move of a photocell or gate node, -5 dBm bench | at most 5 | 1.1186 | mV | tt | met |
 | Largest projected final move of a photocell or gate node, -5 dBm bench, fast process at 0 C | at most 5 | 0.41164 | mV | ff temp=0 | met |
-| Largest projected final move of a photocell or gate node, 0 dBm bench | at most 5 | 1.7006 | mV | ss | met on the schematic |
+| Largest projected final move of a photocell or gate node, 0 dBm bench | at most 5 | 1.8188 | mV | ss | met on the schematic |
+| Divider tap t_lim less vref, averaged over the measured window, 0 dBm bench; holds the rail figures to the limiter's own balance | at least -5, at most 5 | 3.2432 | mV | ss | met on the schematic |
 | Gate DC offset from its bias node at the -15 and -5 dBm gate swings, bias -0.3 to 2.1 V, schematic | at most 20 | 12.422 | mV | ss | met |
 | Gate DC offset from its bias node, slow process at 70 C | at most 20 | 11.692 | mV | ss temp=70 | met |
 | Gate DC offset from its bias node, fast process at 0 C | at most 20 | 12.916 | mV | ff temp=0 | met |
@@ -97,15 +97,15 @@ extracted core. The run took 38.6 minutes on 8 cores, over the 30-minute aim, mo
 | Rail peak on a 0.1 to 1 mA rectifier step from standby into 5 pF \|\| 1 MOhm | at most 1.9 | 1.8671 | V | ss | met on the schematic |
 | Peak shunt current while ref_ok is held low and the rail ramps to 1.5 V | at most 1 | 147.26 | uA | ff | missed on the schematic |
 | Limiter current at a 1.2 V rail, typical corner, schematic | at most 30 | 19.159 | nA | tt | met on the schematic |
-| Rail peak over 40 us from 0 V, control chain on the -10 and 0 dBm Norton fits, 10 pF \|\| 1 MOhm | at most 1.9 | 1.8794 | V | ss | met on the schematic |
-| Largest vref error from its final value, 20 to 40 us after the source turns on | at most 2 | 2.2541 | % | ss | missed on the schematic |
-| Rail peak over 10 us after a step from the -15 dBm to the 0 dBm Norton fit on a regulated rail | at most 1.9 | 1.4919 | V | ss | met on the schematic |
-| Rail with 1 mA into the limiter, reference and divider, over corners and mismatch | at most 1.9 | 1.766 | V | tt sample 29 | met on the schematic |
-| vref against its settled value after a 100 ms rail ramp, no initial conditions | at most 1 | 0.0022156 | % | ff | met on the schematic |
+| Rail peak over 40 us from 0 V, control chain on the -10 and 0 dBm Norton fits, 10 pF \|\| 1 MOhm | at most 1.9 | 1.8789 | V | ss | met on the schematic |
+| Largest vref error from its final value, 20 to 40 us after the source turns on | at most 2 | 2.2768 | % | ss | missed on the schematic |
+| Rail peak over 10 us after a step from the -15 dBm to the 0 dBm Norton fit on a regulated rail | at most 1.9 | 1.4968 | V | ss | met on the schematic |
+| Rail with 1 mA into the limiter, reference and divider, over corners and mismatch | at most 1.9 | 1.7646 | V | tt sample 29 | met on the schematic |
+| vref against its settled value after a 100 ms rail ramp, no initial conditions | at most 1 | 6.4876e-05 | % | ss | met on the schematic |
 | ref_ok at the end of a 100 ms rail ramp, no initial conditions (lowest rail 0.8 V) | at least 0.7 | 0.79988 | V | ss | met on the schematic |
 | vref back within 1% after the rail dips to 0.3 V for 20 us, as fast as the start-up row | at most 20 | 28.15 | us | ss | missed on the schematic |
-| Power-good rising threshold, mean and 3 sigma over mismatch, every corner, schematic | at least 0.83, at most 1.07 | 0.85443 | V | ss, 3sigma of 30 samples | met on the schematic |
-| Reference within 1% of its final value after the rail step, every mismatch sample | at most 20 | 21.777 | us | ss sample 29 | missed on the schematic |
+| Power-good rising threshold, mean and 3 sigma over mismatch, every corner, schematic | at least 0.83, at most 1.07 | 0.85463 | V | ss, 3sigma of 30 samples | met on the schematic |
+| Reference within 1% of its final value after the rail step, every mismatch sample | at most 20 | 21.753 | us | ss sample 29 | missed on the schematic |
 
 The rect_core configuration's own row, from the same run:
 
@@ -113,21 +113,22 @@ The rect_core configuration's own row, from the same run:
 |---|---|---|---|---|---|
 | Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, extracted core | at most 1 | 0.67398 | us | ss | met |
 
-The lim_dc row reads met in that run only because tt sample 14, which started from a false
-operating point, printed its rail of -0.75 V through a measure line; the bench now prints no figure
-for such a sample, so the row is listed in signoff/pending. rail_step gave no value, because its
-stress probes used names that the extracted core does not have; they were renamed after the run,
-and `signoff sim` then gave 1.73 V at tt and 1.92 V at ss, and a time step too small at ff (pending).
+rail_step gives no value because its ff run stops with a time step too small in the step from
+-30 dBm, on the extracted core (doc/notes/loadsw.md). At tt and ss it gave 1.734 and 1.921 V in the
+same run. This row and every other miss stand in signoff/pending.
 
 The whole-chain bench prints its sequence, which the next table gives from the same run.
 
 | Corner | Rail at 1.1 V | ref_ok | pg | vsw at 1.1 V | Rail peak |
 |---|---|---|---|---|---|
-| tt | 0.68 us | 1.18 us | 5.13 us | 5.30 us | 1.44 V |
-| ss | 0.71 us | 1.43 us | 4.68 us | 4.84 us | 1.53 V |
-| ff | 0.82 us | 1.05 us | 11.44 us | 17.42 us | 1.23 V |
+| tt | 0.68 us | 1.18 us | 5.11 us | 5.39 us | 1.44 V |
+| ss | 0.71 us | 1.42 us | 4.57 us | 4.82 us | 1.54 V |
+| ff | 0.82 us | 1.05 us | 11.34 us | 17.32 us | 1.23 V |
 
-Times are from RF on, and the rail peak covers the run up to 0.5 us after the switch closes.
+Times are from RF on, and the rail peak covers the run up to 0.5 us after the switch closes. The late
+switch at ff is the limiter's hand-over. A separate ff run of the same deck with the limiter's nodes
+saved had the rail fall to 0.86 V at ref_ok and walk up to the pg threshold at about 17 mV/us
+(doc/notes/limiter_clamp.md).
 
 ![Whole-chain start-up at tt](doc/plots/main_tt.png)
 
