@@ -127,7 +127,7 @@ The whole-chain bench prints its sequence, which the next table gives from the s
 
 Times are from RF on, and the rail peak covers the run up to 0.5 us after the switch closes. The late
 switch at ff is the limiter's hand-over. A separate ff run of the same deck with the limiter's nodes
-saved had the rail fall to 0.86 V at ref_ok and walk up to the pg threshold at about 17 mV/us
+saved (`signoff sim`, extracted core) had the rail fall to 0.86 V at ref_ok and walk up to the pg threshold at about 17 mV/us
 (doc/notes/limiter_clamp.md).
 
 ![Whole-chain start-up at tt](doc/plots/main_tt.png)
