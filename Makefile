@@ -8,7 +8,7 @@ CONFIG  := signoff/sagharvest.toml
 CORE    := signoff/rect_core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tables layout extracted plot-layout test signoff check main crossings clean
+.PHONY: all tables layout extracted plot-layout test signoff check main crossings sweeps plot-sweeps clean
 
 all: tables layout extracted
 
@@ -65,6 +65,22 @@ crossings: extracted
 		$(SIGNOFF) sim benches/crossings.toml $(BLOCKS) --corner $$corner --samples 0 \
 			-j $(JOBS) --out build/crossings/$$corner || status=1; \
 	done; exit $$status
+
+# Model curves at each corner and transistor points at tt, outside CI. Each
+# corner is a make target of its own, so `make -j3 sweeps` runs them side by side.
+SWEEP_CORNERS := tt ss ff
+
+sweeps: $(addprefix build/sweeps/,$(addsuffix /done,$(SWEEP_CORNERS)))
+	$(MAKE) plot-sweeps
+
+build/sweeps/%/done: extracted
+	mkdir -p build/sweeps
+	$(SIGNOFF) sim benches/sweeps.toml sweeps --corner $* --out build/sweeps/$* > build/sweeps/$*.log 2>&1; \
+		status=$$?; cat build/sweeps/$*.log; exit $$status
+	touch $@
+
+plot-sweeps:
+	$(PYTHON) scripts/plot_sweeps.py build/sweeps --out doc/plots
 
 clean:
 	rm -rf build
