@@ -8,7 +8,7 @@ CONFIG  := signoff/sagharvest.toml
 CORE    := signoff/rect_core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tables layout extracted plot-layout test signoff check main crossings clean
+.PHONY: all tables layout extracted plot-layout test signoff check main crossings datasheet clean
 
 all: tables layout extracted
 
@@ -65,6 +65,13 @@ crossings: extracted
 		$(SIGNOFF) sim benches/crossings.toml $(BLOCKS) --corner $$corner --samples 0 \
 			-j $(JOBS) --out build/crossings/$$corner || status=1; \
 	done; exit $$status
+
+# --------------------------------------------------------------------------
+# Documents
+# --------------------------------------------------------------------------
+# RUN names the run in the generated file, for example RUN="local run of 0452649"
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py build/signoff --out doc/datasheet_rows.rst $(if $(RUN),--run "$(RUN)")
 
 clean:
 	rm -rf build

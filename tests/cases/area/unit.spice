@@ -1,0 +1,4 @@
+* unit.spice  one MOS of exactly 1 um2
+.subckt unit a b
+xm1  a b a a  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends unit

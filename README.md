@@ -169,7 +169,7 @@ layout/plot_layout.py from build/gds/rect_core.gds.
 | scripts/ | kit table sweeps and the waveform plot |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests of the project's own measurement, table and netlist code, and the planted layout fault |
-| doc/ | design review, design notes and plots |
+| doc/ | the datasheet ([doc/datasheet.rst](doc/datasheet.rst)), design review, design notes and plots |
 
 `make tables` writes gm/ID and on-resistance tables of the kit's devices to build/tables, from
 which the devices are sized. `make layout` writes build/gds/rect_core.gds, and `make extracted`
