@@ -8,7 +8,7 @@ CONFIG  := signoff/sagharvest.toml
 CORE    := signoff/rect_core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tables layout extracted plot-layout test signoff check main crossings sweeps plot-sweeps clean
+.PHONY: all tables layout extracted plot-layout test signoff check main crossings sweeps plot-sweeps datasheet clean
 
 all: tables layout extracted
 
@@ -81,6 +81,13 @@ build/sweeps/%/done: extracted
 
 plot-sweeps:
 	$(PYTHON) scripts/plot_sweeps.py build/sweeps --out doc/plots
+
+# --------------------------------------------------------------------------
+# Documents
+# --------------------------------------------------------------------------
+# RUN names the run in the generated file, for example RUN="local run of 0452649"
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py build/signoff --out doc/datasheet_rows.rst $(if $(RUN),--run "$(RUN)")
 
 clean:
 	rm -rf build
