@@ -141,8 +141,11 @@ def device_line(name, nodes, model, values):
 # --------------------------------------------------------------------------
 # Running ngspice
 # --------------------------------------------------------------------------
-def simulate(folder, name, deck, timeout=1800):
-    """Run one deck in batch mode in folder; return its log, failing on any ngspice error."""
+def simulate(folder, name, deck, timeout=1800, tolerate=None):
+    """Run one deck in batch mode in folder; return its log, failing on any ngspice error.
+
+    tolerate is a pattern of error lines that the caller checks for itself.
+    """
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
     try:
@@ -152,6 +155,7 @@ def simulate(folder, name, deck, timeout=1800):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)\b", line) or "fatal" in line.lower()]
+    errors = [line for line in errors if not (tolerate and re.search(tolerate, line))]
     if done.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice failed ({done.returncode}): " + "; ".join(errors[:3]))
     return log
@@ -376,6 +380,7 @@ wrdata control.txt rail current flag
 CONTROL_CELLS = ("ref_beta", "divider", "limiter", "pgcomp", "loadsw")
 CONTROL_TOP = 2.2
 CONTROL_STEP = 0.001
+OVERFLOW = r"out of range for \^"
 
 
 def control_chain(folder, header):
@@ -388,7 +393,15 @@ def control_chain(folder, header):
     transient, is not in this curve.
     """
     cells = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in CONTROL_CELLS)
-    simulate(folder, "control", CONTROL_DECK.format(header=header, cells=cells, top=CONTROL_TOP, step=CONTROL_STEP))
+
+    # At ss and ff a Newton step of the sweep overflows the power law of a
+    # res_xhigh_po body and ngspice retries the point by gmin stepping. Such
+    # points are kept, and the sweep must still give every point.
+    log = simulate(folder, "control", CONTROL_DECK.format(header=header, cells=cells, top=CONTROL_TOP, step=CONTROL_STEP),
+                   tolerate=OVERFLOW)
+    retried = len(re.findall(OVERFLOW, log))
+    if retried:
+        print(f"control sweep: {retried} Newton steps overflowed a res_xhigh_po body and were retried")
     data = read_columns(Path(folder) / "control.txt", 4)
     rail, current, flag = data[:, 1], data[:, 2], data[:, 3]
     if rail.size != round(CONTROL_TOP / CONTROL_STEP) + 1:

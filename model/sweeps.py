@@ -108,9 +108,11 @@ cwire_pg      pg      0  3f
 set num_threads=1
 save v(vrail) v(pg) v(xlimiter.gate)
 tran 10u {stop} 0 100u uic
-meas tran t_pg when v(pg)=0.5 rise=1
 meas tran gate_max max v(xlimiter.gate)
-echo "chain t_pg $&t_pg gate_max $&gate_max"
+meas tran rail_end find v(vrail) at={stop}
+echo "chain gate_max $&gate_max rail_end $&rail_end"
+meas tran t_pg when v(pg)=0.5 rise=1
+echo "chain t_pg $&t_pg"
 .endc
 .end
 """
@@ -125,12 +127,15 @@ def chain_charge(folder, header, p_dbm, currents, stop):
     """
     table = ", ".join(f"{rail:.3f}, {current:.6e}" for rail, current in zip(CHARGE_RAILS, currents))
     cells = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in blocks.CONTROL_CELLS)
+    # pg may never rise, and then its measure and echo are the only errors
     log = blocks.simulate(folder, f"chain_m{abs(p_dbm)}", CHAIN_DECK.format(
-        header=header, cells=cells, table=table, storage=STORAGE, stop=stop))
-    found = re.search(r"chain t_pg (\S+) gate_max (\S+)", log)
-    if not found:
-        return None, None
-    return float(found.group(1)), float(found.group(2))
+        header=header, cells=cells, table=table, storage=STORAGE, stop=stop),
+        tolerate=r"t_pg.*out of interval|&t_pg: no such variable")
+    levels = re.search(r"chain gate_max (\S+) rail_end (\S+)", log)
+    if not levels:
+        raise blocks.BenchError(f"chain charge at {p_dbm} dBm gave no levels")
+    found = re.search(r"chain t_pg (\S+)", log)
+    return (float(found.group(1)) if found else None), float(levels.group(1)), float(levels.group(2))
 
 
 # --------------------------------------------------------------------------
@@ -171,9 +176,11 @@ def main():
         print(f"charge 1 uF at {p_dbm} dBm to {threshold:.3f} V: {text}; "
               f"core current {1e6 * currents[1]:.3f} uA at {CHARGE_RAILS[1]} V", flush=True)
         rows += [[corner, p_dbm, f"{t:.6e}", f"{v:.5f}"] for t, v in zip(times, rails)]
-        chain_time, gate = chain_charge(folder, header, p_dbm, currents, 2 * time if time is not None else 2.0)
+        stop = 2 * time if time is not None else 2.0
+        chain_time, gate, rail_end = chain_charge(folder, header, p_dbm, currents, stop)
         if chain_time is None:
-            print(f"chain charge at {p_dbm} dBm: pg did not rise")
+            print(f"chain charge at {p_dbm} dBm: pg did not rise in {1e3 * stop:.0f} ms, rail {rail_end:.3f} V "
+                  f"at the end, shunt gate peak {1e3 * gate:.1f} mV", flush=True)
         else:
             print(f"chain charge at {p_dbm} dBm: pg at {1e3 * chain_time:.3f} ms, shunt gate peak {1e3 * gate:.1f} mV",
                   flush=True)
