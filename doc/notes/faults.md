@@ -16,7 +16,11 @@ The next table lists the faults, the slip each one plants and what catches it.
 | ref_core_resistor_short | signoff/sagharvest.toml | the eight units of the core resistor chain in cells/ref_beta.spice are entered 85 um long in place of 850 um | spec:iq |
 
 V_PV is a parameter of the loss model's gate bias, so the photocell slip moves the model's figure
-too.
+too. The model's block benches were run at tt on the extracted core with its four NMOS-gate
+photocells entered the same way (a scratch copy of the netlist, model/blocks.py and
+harvest.solve at -15 dBm, 200 kOhm, 1 W/m²). V_PV went from 242.8 to 731.7 mV, the reverse loss
+from 0.028 to 8.16 uW, and the model's PCE from 38.74% to 0.28% at a rail of 0.133 V. The CI fault
+reruns only pv_units, on the schematic cell.
 
 ## 2 Figures
 
