@@ -8,7 +8,7 @@ CONFIG  := signoff/sagharvest.toml
 CORE    := signoff/rect_core.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all tables layout extracted plot-layout test signoff check main crossings sweeps plot-sweeps datasheet clean
+.PHONY: all tables layout extracted plot-layout test signoff check main crossings sweeps plot-sweeps mismatch datasheet clean
 
 all: tables layout extracted
 
@@ -81,6 +81,14 @@ build/sweeps/%/done: extracted
 
 plot-sweeps:
 	$(PYTHON) scripts/plot_sweeps.py build/sweeps --out doc/plots
+
+# PCE at -15 dBm over mismatch on the extracted core, outside CI: ten
+# samples at tt and at ff, the corner of the lowest PCE.
+mismatch: extracted
+	status=0; for corner in tt ff; do \
+		$(SIGNOFF) sim $(CONFIG) pce_m15 --corner $$corner --samples 10 -j $(JOBS) \
+			--out build/mismatch/$$corner || status=1; \
+	done; exit $$status
 
 # --------------------------------------------------------------------------
 # Documents

@@ -272,5 +272,7 @@ walks up to the limit at about 20 mV/us, which leaves vref above its 2% band at 
 took the rail past 1.9 V at ss (doc/notes/limiter_clamp.md). rail_step stops at ff with a time step
 too small in its step from -30 dBm, on the extracted core only and with or without the load switch
 (doc/notes/loadsw.md). ref_start misses at three range crossings and clamp_step at one
-(doc/notes/crossings.md). The loss model, two circuit faults and the datasheet are not built. Each
-of these stands in signoff/pending.
+(doc/notes/crossings.md). Mismatch on the conversion rows runs on rise_m10 at ss in CI and on
+pce_m15 at tt and ff as ``make mismatch``, but not on main or the limiter's transient rows. Each
+of these stands in signoff/pending. The loss model, the two circuit faults and the datasheet are
+built (doc/notes/loss_model.md, doc/notes/faults.md, doc/datasheet.rst).

@@ -448,8 +448,13 @@ def cascade(params, stage_drives, load=None, held=None):
 
     top = min(curve[1].max() for curve in curves)
     floor = max(curve[1].min() for curve in curves)
-    if top <= 0 or mismatch(top) < 0:
+    if top <= 0:
         return 0.0, 0.0, np.zeros(STAGES)
+    if mismatch(top) < 0:
+        # a rail held below the stages' short-circuit level takes their whole current
+        if held is None:
+            return 0.0, 0.0, np.zeros(STAGES)
+        return float(rail(top)), float(top), np.array([stage_voltage(curve, top) for curve in curves])
     current = floor if mismatch(floor) > 0 else brentq(mismatch, floor, top, xtol=1e-13)
     voltages = np.array([stage_voltage(curve, current) for curve in curves])
     return float(voltages.sum()), float(current), voltages

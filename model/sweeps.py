@@ -155,6 +155,28 @@ def transistor_point(arguments):
     return p_dbm, float(found[0]), float(rail[0])
 
 
+LIMITER_BENCH = ROOT / "benches" / "rail_0dbm.sp"
+LIMITER_POINTS = ((-5, "47k"), (0, "47k"))
+
+
+def limiter_point(arguments):
+    """The whole IP's rail and PCE with its limiter, from the 0 dBm bench at another power and load."""
+    folder, header, netlist, p_dbm, load = arguments
+    extracted = blocks.probe(Path(netlist).read_text(), 1, "a").startswith("xdut.xs1_")
+    deck = bench.transistor_deck(LIMITER_BENCH, header, netlist, extracted)
+    deck = re.sub(r"(?m)^\.param pdbm\s*=.*$", f".param pdbm    = {p_dbm}", deck)
+    deck = re.sub(r"(?m)^\.param rload\s*=.*$", f".param rload   = {load}", deck)
+    try:
+        log = blocks.simulate(folder, f"limiter_{abs(p_dbm)}dbm", deck, timeout=7200)
+    except blocks.BenchError as error:
+        return p_dbm, load, None, None, str(error)
+    found = re.findall(r"^pce_pct\s*=\s*(\S+)", log, re.MULTILINE)
+    rail = re.findall(r"^vrail_v\s*=\s*(\S+)", log, re.MULTILINE)
+    if "steady state not reached" in log or len(found) != 1 or len(rail) != 1:
+        return p_dbm, load, None, None, "no converged figure"
+    return p_dbm, load, float(found[0]), float(rail[0]), ""
+
+
 def main():
     folder = Path(bench.environment("SIGNOFF_DIR"))
     header = bench.environment("SIGNOFF_HEADER")
@@ -190,8 +212,16 @@ def main():
     if corner == "tt":
         guesses = {p_dbm: harvest.solve(params, p_dbm, 200e3, 1.0).rail for p_dbm in TRANSISTOR_POWERS}
         jobs = [(folder, header, netlist, p_dbm, guesses[p_dbm]) for p_dbm in TRANSISTOR_POWERS]
+        limiter_jobs = [(folder, header, netlist, p_dbm, load) for p_dbm, load in LIMITER_POINTS]
         with ProcessPoolExecutor(max_workers=int(os.environ.get("SWEEP_JOBS", "4"))) as pool:
+            limiter_points = pool.map(limiter_point, limiter_jobs)
             points = list(pool.map(transistor_point, jobs))
+            limiter_points = list(limiter_points)
+        for p_dbm, load, pce, rail, reason in limiter_points:
+            if pce is None:
+                print(f"whole IP {p_dbm} dBm into {load}, 3 W/m2: no figure ({reason})", flush=True)
+            else:
+                print(f"whole IP {p_dbm} dBm into {load}, 3 W/m2: {pce:.3f} % at {rail:.4f} V", flush=True)
         rows = []
         for p_dbm, pce, rail in points:
             model = harvest.solve(params, p_dbm, 200e3, 1.0)

@@ -4,8 +4,9 @@ sagharvest is an RF energy-harvesting front end on SKY130 for the always-on doma
 batteryless tag. A four-stage cross-coupled differential-drive rectifier converts a 920 MHz
 differential signal of microwatts into a rail. Every rectifier gate is AC-driven by the opposite
 RF phase and DC-biased by an on-chip junction photocell through an anti-parallel pair of long
-diode-connected PMOS, which compensates the threshold voltage (SVC+PV, as in section 2 of
-"Differential-Drive CMOS Rectifier with Photovoltaic-Assist and Self-Vth-Cancellation Schemes").
+diode-connected PMOS, which compensates the threshold voltage (the PV assist of section 2 of
+"Differential-Drive CMOS Rectifier with Photovoltaic-Assist and Self-Vth-Cancellation Schemes",
+with each photocell on its own stage node and no self-Vth-cancellation, doc/notes/pv_wiring.md).
 A beta-multiplier reference serves a shunt limiter and a power-good comparator that share one
 divider, and the comparator drives a PMOS load switch for the microcontroller rail.
 
@@ -27,7 +28,7 @@ the whole-chain testbench at the typical corner; the second builds what needs bu
 unit tests and the whole sign-off of both configurations, and prints the pending list.
 
 ```
-python3 -m pip install numpy matplotlib pytest gdstk && make layout extracted && signoff sim signoff/sagharvest.toml main --corner tt
+python3 -m pip install numpy scipy matplotlib pytest gdstk && make layout extracted && signoff sim signoff/sagharvest.toml main --corner tt
 make check
 ```
 
@@ -166,12 +167,16 @@ layout/plot_layout.py from build/gds/rect_core.gds.
 | cells/ | the subcircuits |
 | layout/ | the gdstk script of the rectifier core, the photocell patch of its extracted netlist and the layout plot |
 | benches/ | ngspice testbenches and their shared includes (source, L-match, light, steady state) |
-| scripts/ | kit table sweeps and the waveform plot |
+| model/ | the loss model (harvest.py), its block benches (blocks.py), the model bench (bench.py) and the sweeps (sweeps.py) |
+| scripts/ | kit table sweeps, the waveform and sweep plots, the datasheet's row table and the control blocks' area estimate |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| tests/ | unit tests of the project's own measurement, table and netlist code, and the planted layout fault |
+| tests/ | unit tests of the project's own measurement, model, table and netlist code, and the planted faults |
 | doc/ | the datasheet ([doc/datasheet.rst](doc/datasheet.rst)), design review, design notes and plots |
 
 `make tables` writes gm/ID and on-resistance tables of the kit's devices to build/tables, from
 which the devices are sized. `make layout` writes build/gds/rect_core.gds, and `make extracted`
 writes the extracted netlist that every conversion bench simulates. `make crossings` runs the
-shortest benches at the range crossings outside CI.
+shortest benches at the range crossings outside CI. `make -j3 sweeps` runs the loss model's
+curves at every corner with four transistor points at tt, and `make mismatch` runs pce_m15 over ten
+mismatch samples at tt and ff, both outside CI. `make datasheet` writes the datasheet's row table
+from the last local sign-off run.
