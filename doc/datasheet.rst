@@ -206,20 +206,130 @@ layout fault (missing_cross_via) was caught by LVS.
 6. Typical curves
 =================
 
-The PCE and charging curves are computed by the loss model, model/harvest.py, which is not built
-yet, so the first three figures below are not in the tree.
+The curves below are computed by the loss model (model/harvest.py, doc/notes/loss_model.md) with
+its parameters from the block benches of the extracted core at each corner, in the run of ``make
+-j3 sweeps`` of 2026-12-24 (build/sweeps). The core curves hold the core alone into its load, as
+the conversion rows do. The curves marked "with limiter" add the schematic control blocks' DC rail
+current, so the limiter holds the rail near 1.65 V. Points of the core curve at which a device
+voltage leaves the model's I-V tables are not drawn.
 
 .. figure:: plots/pce_power.png
 
-   PCE against input power, loss model.
+   PCE and rail against available input power into 200 kOhm at 1 W/m², loss model, with the
+   transistor points of the extracted core at tt (steady-state runs in the same ``make sweeps``).
+
+The transistor points at tt, from the same run, are given in the next table with the model's
+figure at the same condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 18 20 18 14
+
+   * - Input power
+     - Transistor PCE
+     - Transistor rail
+     - Model PCE
+     - Model rail
+     - Error
+   * - -25 dBm
+     - 5.92%
+     - 0.193 V
+     - 6.21%
+     - 0.198 V
+     - +0.29 pp
+   * - -20 dBm
+     - 20.35%
+     - 0.638 V
+     - 20.94%
+     - 0.647 V
+     - +0.59 pp
+   * - -15 dBm
+     - 38.25%
+     - 1.555 V
+     - 38.74%
+     - 1.565 V
+     - +0.49 pp
+   * - -10 dBm
+     - 51.68%
+     - 3.215 V
+     - 52.11%
+     - 3.228 V
+     - +0.44 pp
+   * - -5 dBm
+     - 52.33%
+     - 5.753 V
+     - 54.60%
+     - 5.876 V
+     - +2.27 pp
+
+The -15 dBm transistor point is pce_m15 of the CI sign-off run of commit 0452649, and the others
+are from ``make sweeps``. Above about -13 dBm the core alone drives its rail past the 0 to 1.9 V
+range, which only the core's own testbenches do.
 
 .. figure:: plots/pce_irradiance.png
 
-   PCE against irradiance, loss model.
+   PCE at -15 dBm into 200 kOhm against irradiance, core, loss model.
+
+At -15 dBm into 200 kOhm the model gives 22.5% in the dark and 38.7% at 1 W/m² at tt. The photocell
+voltage V_PV of the NMOS-gate cell is 243 mV at 1 W/m² at tt, 362 mV at ss (0 C) and 57 mV at ff
+(70 C), so the light gains the most at ss (from 18.0% to 41.8%) and little at ff (27.2% to
+30.7%).
 
 .. figure:: plots/charge_1uf.png
 
-   Charging of a 1 uF storage capacitor, loss model.
+   Charge of a 1 uF storage capacitor from 0 V to the power-good threshold, with the load switch
+   open and the photocells at their open-circuit voltage, loss model with the control blocks' DC
+   rail current.
+
+The next table gives the charge times. The chain column is a transient of the same charge with the
+control blocks as schematic transistors and the model's core current as a table source, which
+checks that no transient of the control blocks holds the rail on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 22 22
+
+   * - Corner
+     - pg threshold
+     - Input power
+     - Model
+     - Chain
+   * - tt
+     - 0.932 V
+     - -15 dBm
+     - 85.5 ms
+     - 85.7 ms
+   * - tt
+     - 0.932 V
+     - -20 dBm
+     - 267.8 ms
+     - 268.6 ms
+   * - ss
+     - 0.939 V
+     - -15 dBm
+     - 82.8 ms
+     - 82.6 ms
+   * - ss
+     - 0.939 V
+     - -20 dBm
+     - 244.6 ms
+     - 244.3 ms
+   * - ff
+     - 0.923 V
+     - -15 dBm
+     - 100.9 ms
+     - 101.4 ms
+   * - ff
+     - 0.923 V
+     - -20 dBm
+     - 497.4 ms
+     - not reached in 995 ms (rail 0.924 V at the end)
+
+At ff and 70 C and -20 dBm the rail ends at the threshold. Below pg the load switch's low-threshold
+PMOS leaks about 0.6 uA into the pull-down of vsw at ff and 70 C (670 nA at a 0.9 V rail, from a
+DC sweep of the control blocks with each block's supply current read), which is as much as the
+core delivers there. A cold start with the photocells at 0 V is slower by the time their hold
+capacitors take to charge, which the model does not include.
 
 .. figure:: plots/main_tt.png
 
@@ -230,8 +340,70 @@ yet, so the first three figures below are not in the tree.
 7. Loss budget and high-power roll-off
 ======================================
 
-The breakdown of the losses by stage and the high-power roll-off come from the loss model,
-model/harvest.py, which is not built yet, so this section holds no figures.
+The loss model splits the available power into the load and seven losses (doc/notes/loss_model.md,
+section 1). At -15 dBm into 200 kOhm and tt, 38.7% reaches the load. Conduction in the rectifying
+devices takes 29.7%, the inductor of the L-match 26.7%, the parasitic capacitance at the stage
+nodes another 2.2% of inductor loss, and the mismatch of the match 2.6%. Reverse leakage and the
+isolators take under 0.1% each. The model's PCE there agrees with the extracted transistors within
+0.5 pp at tt, 1.5 pp at ss and 0.7 pp at ff (model_pce row).
+
+.. figure:: plots/loss_breakdown.png
+
+   Share of the available power in the load and in each loss against input power, 47 kOhm,
+   3 W/m², tt, with the limiter, loss model.
+
+The roll-off at high power has three causes, in order of size.
+
+1. The limiter. With the limiter the rail is held at 1.64 to 1.65 V at tt, so the load takes a
+   fixed power and PCE falls as 1/P above the onset (about -13 dBm into 200 kOhm, about -7 dBm into
+   47 kOhm). The shunt then takes 17 to 23% of the available power into 200 kOhm. The clamped rail
+   lowers the core's input resistance, so the match reflects more (mismatch 8% at -12 dBm and 50%
+   at 0 dBm into 200 kOhm), and the rectifying devices carry the shunt current as well (conduction
+   30 to 36%).
+2. Reverse leakage. The core alone into 200 kOhm peaks at 55.3% at -7 dBm at tt and falls to 48.4%
+   at 0 dBm, as reverse leakage rises from 1.1% to 8.3% of the available power at a rail of 4.7 to
+   9.8 V, far above the rail range. In the IP the limiter keeps the rail where reverse leakage stays
+   under 0.3%.
+3. Over-compensation. Each gate is biased by V_PV only, never by the stage voltage, so the bias
+   cannot exceed V_PV (397 mV at 3 W/m² at ss and 0 C). Into 47 kOhm at 3 W/m² the model's reverse
+   leakage stays at or under 0.3% up to 0 dBm at every corner, and the core's PCE still rises with
+   power (32.5% at -5 dBm and 35.3% at 0 dBm at tt, at rails of 2.20 and 4.08 V).
+
+The next table gives the core alone and the whole IP with its limiter at -5 and 0 dBm into 47 kOhm
+at 3 W/m², each with the rail at which it was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 40
+
+   * - Input power
+     - Core alone
+     - Whole IP with limiter
+     - Source
+   * - -5 dBm
+     - 32.33% at 2.192 V
+     - 18.28% at 1.648 V
+     - transistors at tt, extracted core with schematic control blocks (core: pce_m5 of the CI
+       run of commit 0452649; IP: rail_0dbm's testbench at -5 dBm into 47 kOhm in ``make sweeps``)
+   * - -5 dBm
+     - 32.51% at 2.198 V
+     - 18.21% at 1.645 V
+     - loss model at tt, ``make sweeps``
+   * - 0 dBm
+     - 35.35% at 4.076 V
+     - 5.78% at 1.648 V
+     - loss model at tt, ``make sweeps``
+   * - 0 dBm
+     - not run
+     - 5.78% at 1.648 V
+     - transistors at tt, rail_0dbm's testbench at 0 dBm into 47 kOhm in ``make sweeps``
+
+The transistor run of the IP at -5 dBm ended with the limiter's tap 19.8 mV below vref over its
+window, outside the 5 mV to which rail_0dbm holds its own balance, because its start state is the
+balance at 0 dBm into 1 MOhm. Its figure is therefore near, not at, the limiter's own balance. The
+run at 0 dBm into 47 kOhm ended 2.9 mV from the balance. Both figures were read from the runs'
+logs (limiter_5dbm.log and limiter_0dbm.log), because the parser of that ``make sweeps`` run took the
+rail twice from each log and printed no figure. The parser was mended after the run.
 
 8. Area
 =======

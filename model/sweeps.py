@@ -149,7 +149,7 @@ def transistor_point(arguments):
     deck = re.sub(r"(?m)^\.param vguess\s*=.*$", f".param vguess  = {guess:.3f}", deck)
     log = blocks.simulate(folder, f"pce_{abs(p_dbm)}dbm", deck, timeout=7200)
     found = re.findall(r"^pce_pct\s*=\s*(\S+)", log, re.MULTILINE)
-    rail = re.findall(r"^vrail_v\s*=\s*(\S+)", log, re.MULTILINE)
+    rail = re.findall(r"^vrail_v = (\S+)$", log, re.MULTILINE)
     if "steady state not reached" in log or len(found) != 1:
         return p_dbm, None, None
     return p_dbm, float(found[0]), float(rail[0])
@@ -171,10 +171,11 @@ def limiter_point(arguments):
     except blocks.BenchError as error:
         return p_dbm, load, None, None, str(error)
     found = re.findall(r"^pce_pct\s*=\s*(\S+)", log, re.MULTILINE)
-    rail = re.findall(r"^vrail_v\s*=\s*(\S+)", log, re.MULTILINE)
-    if "steady state not reached" in log or len(found) != 1 or len(rail) != 1:
+    rail = re.findall(r"^vrail_v = (\S+)$", log, re.MULTILINE)
+    balance = re.findall(r"^lim_err_mv = (\S+)$", log, re.MULTILINE)
+    if "steady state not reached" in log or len(found) != 1 or len(rail) != 1 or len(balance) != 1:
         return p_dbm, load, None, None, "no converged figure"
-    return p_dbm, load, float(found[0]), float(rail[0]), ""
+    return p_dbm, load, float(found[0]), float(rail[0]), f"limiter balance error {float(balance[0]):.2f} mV"
 
 
 def main():
@@ -221,7 +222,7 @@ def main():
             if pce is None:
                 print(f"whole IP {p_dbm} dBm into {load}, 3 W/m2: no figure ({reason})", flush=True)
             else:
-                print(f"whole IP {p_dbm} dBm into {load}, 3 W/m2: {pce:.3f} % at {rail:.4f} V", flush=True)
+                print(f"whole IP {p_dbm} dBm into {load}, 3 W/m2: {pce:.3f} % at {rail:.4f} V, {reason}", flush=True)
         rows = []
         for p_dbm, pce, rail in points:
             model = harvest.solve(params, p_dbm, 200e3, 1.0)
