@@ -178,7 +178,7 @@ mismatch samples at each corner.
 PCE is load power over available source power. A conversion figure is taken over 200 carrier cycles
 after the rail, started from its DC estimate, has settled for 2 us, and every conversion row has a
 drift row and a bias-residual row of its own that hold it to a settled state. The figures are from
-the CI sign-off run of commit 0452649 (2026-12-23, clean clone). Worst is the figure at the corner
+the CI sign-off run of commit ad3a03d (2026-12-24, clean clone). Worst is the figure at the corner
 under Where, with the mismatch sample where one is named. Status is signoff's own, and "on the
 schematic" marks a row that ran with schematic control blocks. The Source column says which
 netlists each row simulated. "extracted core" is the netlist extracted from the drawn core,
@@ -197,11 +197,13 @@ excess. No run of the whole IP at -5 dBm into 47 kOhm has been made. The -15 dBm
 stay inside the range (vrail_v 1.238 to 1.596 V for pce_m15 and 0.696 V for pce_m20, from the same
 run's logs).
 
-signoff/sagharvest.toml ended SIGNOFF OPEN in that run, with 47 of 54 spec items passed. Six
-failed (model_pce among them, for want of its testbench) and rail_step_peak gave no value at ff, and
-each of them stands in signoff/pending. signoff/rect_core.toml
-ended SIGNOFF PASS: DRC found no violation, LVS matched 92 devices and 15 ports, and the planted
-layout fault (missing_cross_via) was caught by LVS.
+signoff/sagharvest.toml ended SIGNOFF OPEN in that run, with 49 of 55 spec items passed and both
+planted circuit faults caught (photocell_area_m2 by pv_units, ref_core_resistor_short by iq,
+doc/notes/faults.md). Five rows failed and rail_step_peak gave no value at ff, and each of them
+stands in signoff/pending. The model_pce row was met at every corner: the loss model's PCE at
+-15 dBm was 38.744%, 41.829% and 30.650% against 38.253%, 40.298% and 29.964% for the extracted
+transistors at tt, ss and ff. signoff/rect_core.toml ended SIGNOFF PASS: DRC found no violation,
+LVS matched, and the planted layout fault (missing_cross_via) was caught by LVS.
 
 6. Typical curves
 =================
@@ -262,7 +264,7 @@ figure at the same condition.
      - 5.876 V
      - +2.27 pp
 
-The -15 dBm transistor point is pce_m15 of the CI sign-off run of commit 0452649, and the others
+The -15 dBm transistor point is pce_m15 of the CI sign-off run of commit ad3a03d, and the others
 are from ``make sweeps``. Above about -13 dBm the core alone drives its rail past the 0 to 1.9 V
 range, which only the core's own testbenches do.
 
@@ -384,7 +386,7 @@ at 3 W/m², each with the rail at which it was found.
      - 32.33% at 2.192 V
      - 18.28% at 1.648 V
      - transistors at tt, extracted core with schematic control blocks (core: pce_m5 of the CI
-       run of commit 0452649; IP: rail_0dbm's testbench at -5 dBm into 47 kOhm in ``make sweeps``)
+       run of commit ad3a03d; IP: rail_0dbm's testbench at -5 dBm into 47 kOhm in ``make sweeps``)
    * - -5 dBm
      - 32.51% at 2.198 V
      - 18.21% at 1.645 V
@@ -410,7 +412,7 @@ rail twice from each log and printed no figure. The parser was mended after the 
 
 The rectifier core is drawn and measures 179.1 by 147.6 um, 26,435 um² (0.026 mm²). This is
 signoff's rect_core.area_um2 (26435.16 um²), recorded by the LVS check in the CI sign-off run of
-commit 0452649 (build/signoff/rect_core/report.json).
+commit ad3a03d (build/signoff/rect_core/report.json).
 
 The control blocks are not drawn, so their area is an estimate from device areas by
 scripts/area_estimate.py. It sums W x L of every MOS (the kit's W is the width over all fingers),
@@ -467,7 +469,7 @@ wiring between the blocks.
 ====================
 
 The reference, divider, limiter, comparator and load-switch driver together draw 160.11 nA at a
-1.2 V rail at tt (iq row, schematic, CI sign-off run of commit 0452649), which is 192 nW at that
+1.2 V rail at tt (iq row, schematic, CI sign-off run of commit ad3a03d), which is 192 nW at that
 rail. The testbench holds the rail from a source, with vsw unloaded and no rectifier. The limiter's
 own share in the same run is 19.159 nA at tt (limiter_iq row, schematic). The other blocks' shares
 are not measured separately, and iq is not run at ss or ff.
@@ -495,8 +497,6 @@ gates nothing.
    * - limiter_pm
      - Phase margin 22.6 deg at ff (22.8 at tt, 23.7 at ss) against 45 deg, worst at 1 uF and 0.46 to
        1 uA of shunt current (doc/notes/limiter_loop.md).
-   * - model_pce
-     - The loss model and its model testbench are not built, so the row is not measured.
    * - rail_step_peak
      - 1.92 V at ss (1.73 V at tt) against 1.9 V on the extracted core. At ff the transient stops
        with a time step too small in the step from -30 dBm, so ff gives no value and the cause is
@@ -512,15 +512,15 @@ gates nothing.
    * - chain_vref_settle
      - 2.28% at ss (2.02% at ff, 1.59% at tt) against 2%, because the rail still walks up after the
        limiter's hand-over (doc/notes/ref_beta.md, doc/notes/limiter_clamp.md).
-   * - loss_model
-     - The loss model, its block-bench parameters and its model testbench are not built.
-   * - fault_circuit_model, fault_circuit
-     - The two planted circuit faults are not built.
-   * - datasheet
-     - Sections 6 and 7 wait for the loss model.
    * - mismatch_conversion
-     - No mismatch samples are run on the conversion, start-up (rise_m10, main) or limiter
-       transient rows.
+     - No mismatch samples are run on main or the limiter's transient rows. rise_m10 has ten at ss
+       in CI (0.678 us worst, sample 6), and pce_m15 ten at tt and ff in ``make mismatch`` (29.76%
+       worst, ff sample 1), whose gate residuals reach 13.8 mV at ff against the 5 mV of a nominal
+       run (doc/notes/loss_model.md, section 6).
+   * - storage_charge_ff
+     - At -20 dBm and ff a 1 uF storage capacitor ends at the power-good threshold (0.924 V after
+       995 ms, pg low), because the load switch leaks 670 nA with pg low at ff and 70 C
+       (section 6).
    * - crossing_ref_start, crossing_clamp_peak, crossing_clamp_gating
      - At the range crossings of ``make crossings`` (schematic), ref_start misses at three
        crossings (26.66 us worst, at ss_passives_low), clamp_step peaks at 2.007 V at

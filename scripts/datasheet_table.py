@@ -52,6 +52,7 @@ SOURCES = {
         "pce_m5_ff_cold_residual": EXTRACTED,
         "rise_m10": EXTRACTED,
         "rise_m10_ss_hot": EXTRACTED,
+        "rise_m10_mismatch": EXTRACTED,
         "s11": EXTRACTED,
         "pce_m20": EXTRACTED,
         "rail_0dbm": LIMITER,

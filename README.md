@@ -39,15 +39,17 @@ failed stands in signoff/pending. CI (`.ci/run`) runs `make check` on every land
 
 ## Results
 
-The table gives every row from the CI run of 2026-12-23 on a clean clone (`bash .ci/run` with an
-empty HOME, which runs `signoff run` on signoff/sagharvest.toml and signoff/rect_core.toml; its
-spec/table.md). Worst is the figure at the corner named under Where. Status is signoff's own: a row
-marked "on the schematic" ran on schematic netlists of the control blocks, and every other row that
-instantiates rect_core simulated the extracted core (the pv and isolator benches instantiate the
-core's photocell and isolator subcircuits from their schematic files). sagharvest.toml ended
-SIGNOFF OPEN (47 of 54 items passed), with every miss in signoff/pending, and rect_core.toml ended
-SIGNOFF PASS: DRC clean, LVS matched, the planted layout fault caught, and rise_m10 met on the
-extracted core. The run took 25.2 minutes on 8 cores (doc/notes/run_times.md).
+The table gives every row from the CI run of commit ad3a03d on a clean clone (2026-12-24, `bash
+.ci/run` with an empty HOME, which runs `signoff run` on signoff/sagharvest.toml and
+signoff/rect_core.toml; its spec/table.md). Worst is the figure at the corner named under Where.
+Status is signoff's own: a row marked "on the schematic" ran on schematic netlists of the control
+blocks, and every other row that instantiates rect_core simulated the extracted core (the pv and
+isolator benches instantiate the core's photocell and isolator subcircuits from their schematic
+files). sagharvest.toml ended SIGNOFF OPEN (49 of 55 spec items passed, both planted circuit faults
+caught), with every miss in signoff/pending, and rect_core.toml ended SIGNOFF PASS: DRC clean, LVS
+matched, the planted layout fault caught, and rise_m10 met on the extracted core. The loss model
+met model_pce at every corner (0.49 pp at tt, 1.53 pp at ss, 0.69 pp at ff). The run took 22.6
+minutes on 8 cores (doc/notes/run_times.md).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -76,7 +78,7 @@ extracted core. The run took 25.2 minutes on 8 cores (doc/notes/run_times.md).
 | Whole chain: rail peak from RF on until the end of the run, within the 0 to 1.9 V rail range | at most 1.9 | 1.5429 | V | ss | met on the schematic |
 | Limiter loop phase margin, worst over the rail capacitance and shunt current ranges | at least 45 | 22.598 | deg | ff | missed on the schematic |
 | Reference within 1% of its final value after the rail steps from 0 V to vdd (1 us edge) | at most 20 | 17.327 | us | tt | met on the schematic |
-| Loss model PCE at -15 dBm against the extracted transistors, \|difference\| in percentage points | at most 3 |  | pp |  | not measured |
+| Loss model PCE at -15 dBm against the extracted transistors, \|difference\| in percentage points | at most 3 | 1.5311 | pp | ss | met |
 | Differential S11 at 920 MHz and -15 dBm, typical corner, extracted | at most -10 | -23.59 | dB | tt | met (stretch) |
 | PCE at -20 dBm into 200 kOhm, PV 3 W/m2, typical corner | at least 25 | 24.221 | % | tt | missed (stretch) |
 | Open-circuit photocell voltage at 1 W/m2, every corner (an m2 entry shows about 730 mV) | at least 20, at most 500 | 57.178 | mV | ff | met |
@@ -101,6 +103,7 @@ extracted core. The run took 25.2 minutes on 8 cores (doc/notes/run_times.md).
 | Rail peak over 40 us from 0 V, control chain on the -10 and 0 dBm Norton fits, 10 pF \|\| 1 MOhm | at most 1.9 | 1.8789 | V | ss | met on the schematic |
 | Largest vref error from its final value, 20 to 40 us after the source turns on | at most 2 | 2.2768 | % | ss | missed on the schematic |
 | Rail peak over 10 us after a step from the -15 dBm to the 0 dBm Norton fit on a regulated rail | at most 1.9 | 1.4968 | V | ss | met on the schematic |
+| Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V at -10 dBm, every mismatch sample, extracted core | at most 1 | 0.6778 | us | ss sample 6 | met |
 | Rail with 1 mA into the limiter, reference and divider, over corners and mismatch | at most 1.9 | 1.7646 | V | tt sample 29 | met on the schematic |
 | vref against its settled value after a 100 ms rail ramp, no initial conditions | at most 1 | 6.4876e-05 | % | ss | met on the schematic |
 | ref_ok at the end of a 100 ms rail ramp, no initial conditions (lowest rail 0.8 V) | at least 0.7 | 0.79988 | V | ss | met on the schematic |
@@ -133,8 +136,25 @@ saved (`signoff sim`, extracted core) had the rail fall to 0.86 V at ref_ok and 
 
 ![Whole-chain start-up at tt](doc/plots/main_tt.png)
 
-The plot is made by scripts/plot_main.py from the waveforms that benches/main.sp wrote in that
-run (tt, extracted core).
+The plot is made by scripts/plot_main.py from the waveforms that benches/main.sp wrote in the CI
+run of 2026-12-23 (tt, extracted core), whose main figures equal this run's at every corner.
+
+## Loss model
+
+model/harvest.py solves the front end one carrier cycle at a time from the rectifying devices' own
+I-V tables, stacks the four stages into the rail and feeds the core's admittance back into the
+L-match (doc/notes/loss_model.md). Its parameters come from block benches that model/blocks.py
+runs on the netlist under test at each corner. The model bench (model/bench.py, bench "model")
+runs them, the model at -15 dBm and the transistor pce_m15 of the same netlist, and prints
+model_pce_pct, pce_pct and pce_err_pp for the model_pce row. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) gives the curves of `make -j3 sweeps` and explains the
+high-power roll-off from the model's loss breakdown.
+
+![PCE against input power](doc/plots/pce_power.png)
+
+The plot is made by scripts/plot_sweeps.py from the run of `make -j3 sweeps` of 2026-12-24: the
+loss model at every corner with the extracted core's parameters, and transistor points of the
+extracted core at tt.
 
 ## Blocks
 

@@ -58,8 +58,9 @@ clean specification on one core (build/signoff/sagharvest/faults/clean-spec/). T
 longer than the 60-minute time-out, so both circuit faults end in an error there although their own
 runs fail the rows as intended. When spec runs in the same call, the faults check takes the spec
 check's results instead. This was seen with `--only spec,faults` on a scratch configuration holding
-only the pv_units and iq rows and the two faults, where both checks passed in 6.5 s. A whole run of
-signoff/sagharvest.toml with the faults has not been made yet.
+only the pv_units and iq rows and the two faults, where both checks passed in 6.5 s. In the whole
+CI run of commit ad3a03d (2026-12-24, clean clone) the faults check of signoff/sagharvest.toml
+passed 2 of 2 items in 4 s, and that of signoff/rect_core.toml 1 of 1 in 2 s.
 
 ## 4 Slips that pass
 

@@ -50,19 +50,20 @@ an ideal switch, and at -15 dBm the fix moved the model's PCE by 0.02 pp at tt.
 
 ## 3 Agreement at -15 dBm
 
-The model bench (`signoff sim signoff/sagharvest.toml model --corner C`, extracted core, 200 kOhm,
-1 W/m²) gave the figures below. The transistor figure is the project's steady-state run of the same
-netlist inside the bench.
+The model bench ran in the CI sign-off run of commit ad3a03d (2026-12-24, clean clone), on the
+extracted core at 200 kOhm and 1 W/m². The transistor figure is the project's steady-state run of
+the same netlist inside the bench, and equals pce_m15 of the same run at every corner.
 
 | Corner | Model PCE | Transistor PCE | Error | Model rail |
 |---|---|---|---|---|
-| tt | 38.726% | 38.253% | 0.47 pp | 1.565 V |
+| tt | 38.744% | 38.253% | 0.49 pp | 1.565 V |
 | ss | 41.829% | 40.298% | 1.53 pp | 1.627 V |
 | ff | 30.650% | 29.964% | 0.69 pp | 1.392 V |
 
 At -15 dBm and tt the conduction loss is 29.7% of the available power, the inductor 26.7%, the
 parasitics 2.2%, the mismatch 2.6%, and reverse leakage and the bias path under 0.1% each. At ff
-and 70 C the photocells give only 57 and 39 mV, so the conduction loss rises to 34.0%.
+and 70 C the photocells give only 57 and 39 mV, so the conduction loss rises to 34.0%. The model
+bench took 3.2 to 4.0 minutes a corner in that run, most of it the transistor run.
 
 ## 4 Sweeps
 
