@@ -26,7 +26,7 @@ def environment(name):
     return value
 
 
-def transistor_deck(bench, header, netlist, extracted):
+def transistor_deck(bench, header, netlist):
     """The -15 dBm bench with its includes inlined, on the netlist under test.
 
     A cell file of the deck whose subcircuits the netlist under test already
@@ -35,7 +35,8 @@ def transistor_deck(bench, header, netlist, extracted):
     inner nodes are reached by their flattened names (xdut.xs1_a for
     xdut.xs1.a).
     """
-    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text()))
+    netlist_text = Path(netlist).read_text()
+    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text))
     lines = []
     for line in Path(bench).read_text().splitlines():
         found = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
@@ -46,7 +47,7 @@ def transistor_deck(bench, header, netlist, extracted):
                 continue
         lines.append(line)
     text = "\n".join(lines)
-    if extracted:
+    if blocks.probe(netlist_text, 1, "a").startswith("xdut.xs1_"):
         text = re.sub(r"\bxdut\.xs(\d)\.(\w+)", r"xdut.xs\1_\2", text)
     title, _, body = text.partition("\n")
     body = body.replace("\n.control\n", "\n.control\nset num_threads=1\n", 1)
@@ -55,8 +56,7 @@ def transistor_deck(bench, header, netlist, extracted):
 
 def transistor_pce(folder, header, netlist):
     """PCE of the netlist under test from the project's steady-state procedure."""
-    extracted = blocks.probe(Path(netlist).read_text(), 1, "a").startswith("xdut.xs1_")
-    log = blocks.simulate(folder, "pce_m15", transistor_deck(TRANSISTOR_BENCH, header, netlist, extracted), timeout=3600)
+    log = blocks.simulate(folder, "pce_m15", transistor_deck(TRANSISTOR_BENCH, header, netlist), timeout=3600)
     return read_pce(log)
 
 

@@ -24,7 +24,7 @@ Symbols used throughout:
     I_N, I_P    rectifier NMOS and PMOS currents, drain (node a) to source
 """
 
-from dataclasses import dataclass, field, fields
+from dataclasses import MISSING, dataclass, field, fields
 
 import numpy as np
 from scipy.optimize import brentq
@@ -182,7 +182,7 @@ class Parameters:
     @classmethod
     def from_dict(cls, values):
         """Build from a mapping, failing on any required entry that is absent or None."""
-        required = [item.name for item in fields(cls) if item.default is not None and item.name not in ("control", "parasitic_pin_c")]
+        required = [item.name for item in fields(cls) if item.default is MISSING]
         missing = [name for name in required if values.get(name) is None]
         if missing:
             raise MissingParameter("missing model parameters: " + ", ".join(missing))
@@ -492,12 +492,14 @@ def solve(params, p_dbm, r_load, irradiance, with_control=False, held_rail=None)
         # the small-signal conductance at the DC point is left out, so the books close
         _, _, _, y_small = params.coupling.at(rail)
         conductance = 0.0
+        mids = []
         for drive, v_stage, a in zip(stage_drives, voltages, alpha):
-            v_mid, _ = stage_balance(params, drive, v_stage)
-            power = node_power(params, drive, v_stage, v_mid[0])
+            mids.append(stage_balance(params, drive, v_stage)[0][0])
+            power = node_power(params, drive, v_stage, mids[-1])
             conductance += a ** 2 * max(power, 0.0) / drive.amplitude ** 2 if drive.amplitude > 0 else 0.0
         y_core = 1j * y_small.imag + 0.5 * conductance
-        state.update(rail=rail, current=current, voltages=voltages, drives=stage_drives, alpha=alpha, y_core=y_core)
+        state.update(rail=rail, current=current, voltages=voltages, mids=mids, drives=stage_drives, alpha=alpha,
+                     y_core=y_core)
         return abs(pin_voltage(params.match, v_open, y_core)) - 2 * v_side
 
     low, high = 1e-4, 0.5 * v_open * 40
@@ -513,8 +515,7 @@ def solve(params, p_dbm, r_load, irradiance, with_control=False, held_rail=None)
     losses = {"conduction": 0.0, "reverse": 0.0, "bias_path": 0.0}
     angles = []
     covered = True
-    for drive, v_stage in zip(state["drives"], state["voltages"]):
-        v_mid = stage_balance(params, drive, v_stage)[0][0]
+    for drive, v_stage, v_mid in zip(state["drives"], state["voltages"], state["mids"]):
         losses["conduction"] += conduction_loss(params, drive, v_stage, v_mid)
         losses["reverse"] += reverse_leakage_loss(params, drive, v_stage, v_mid)
         losses["bias_path"] += bias_path_loss(params, drive)

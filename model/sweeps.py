@@ -143,8 +143,7 @@ def chain_charge(folder, header, p_dbm, currents, stop):
 # --------------------------------------------------------------------------
 def transistor_point(arguments):
     folder, header, netlist, p_dbm, guess = arguments
-    extracted = blocks.probe(Path(netlist).read_text(), 1, "a").startswith("xdut.xs1_")
-    deck = bench.transistor_deck(bench.TRANSISTOR_BENCH, header, netlist, extracted)
+    deck = bench.transistor_deck(bench.TRANSISTOR_BENCH, header, netlist)
     deck = re.sub(r"(?m)^\.param pdbm\s*=.*$", f".param pdbm    = {p_dbm}", deck)
     deck = re.sub(r"(?m)^\.param vguess\s*=.*$", f".param vguess  = {guess:.3f}", deck)
     log = blocks.simulate(folder, f"pce_{abs(p_dbm)}dbm", deck, timeout=7200)
@@ -162,8 +161,7 @@ LIMITER_POINTS = ((-5, "47k"), (0, "47k"))
 def limiter_point(arguments):
     """The whole IP's rail and PCE with its limiter, from the 0 dBm bench at another power and load."""
     folder, header, netlist, p_dbm, load = arguments
-    extracted = blocks.probe(Path(netlist).read_text(), 1, "a").startswith("xdut.xs1_")
-    deck = bench.transistor_deck(LIMITER_BENCH, header, netlist, extracted)
+    deck = bench.transistor_deck(LIMITER_BENCH, header, netlist)
     deck = re.sub(r"(?m)^\.param pdbm\s*=.*$", f".param pdbm    = {p_dbm}", deck)
     deck = re.sub(r"(?m)^\.param rload\s*=.*$", f".param rload   = {load}", deck)
     try:
@@ -211,8 +209,8 @@ def main():
     write_table(folder / "charge.csv", ["corner", "p_dbm", "time_s", "rail_v"], rows)
 
     if corner == "tt":
-        guesses = {p_dbm: harvest.solve(params, p_dbm, 200e3, 1.0).rail for p_dbm in TRANSISTOR_POWERS}
-        jobs = [(folder, header, netlist, p_dbm, guesses[p_dbm]) for p_dbm in TRANSISTOR_POWERS]
+        models = {p_dbm: harvest.solve(params, p_dbm, 200e3, 1.0) for p_dbm in TRANSISTOR_POWERS}
+        jobs = [(folder, header, netlist, p_dbm, models[p_dbm].rail) for p_dbm in TRANSISTOR_POWERS]
         limiter_jobs = [(folder, header, netlist, p_dbm, load) for p_dbm, load in LIMITER_POINTS]
         with ProcessPoolExecutor(max_workers=int(os.environ.get("SWEEP_JOBS", "4"))) as pool:
             limiter_points = pool.map(limiter_point, limiter_jobs)
@@ -225,7 +223,7 @@ def main():
                 print(f"whole IP {p_dbm} dBm into {load}, 3 W/m2: {pce:.3f} % at {rail:.4f} V, {reason}", flush=True)
         rows = []
         for p_dbm, pce, rail in points:
-            model = harvest.solve(params, p_dbm, 200e3, 1.0)
+            model = models[p_dbm]
             if pce is None:
                 print(f"transistor {p_dbm} dBm: steady state not reached")
                 rows.append([corner, p_dbm, "", "", f"{100 * model.pce:.4f}", f"{model.rail:.5f}", ""])

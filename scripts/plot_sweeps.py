@@ -38,6 +38,14 @@ def column(rows, name, where=None):
     return [float(row[name]) if row[name] != "" else float("nan") for row in chosen]
 
 
+def finish(figure, note, path, plt, margin=0.03):
+    """Name the run along the bottom and write a small PNG."""
+    figure.text(0.01, 0.005, note, fontsize=6)
+    figure.tight_layout(rect=(0, margin, 1, 1))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("folder", type=Path)
@@ -80,10 +88,7 @@ def main():
     top.legend(fontsize=7, ncol=2)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    figure.text(0.01, 0.005, note, fontsize=6)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(args.out / "pce_power.png", dpi=90)
-    plt.close(figure)
+    finish(figure, note, args.out / "pce_power.png", plt, margin=0.02)
 
     # PCE against irradiance
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -94,10 +99,7 @@ def main():
     axis.set_title("PCE at -15 dBm into 200 kOhm, core", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    figure.text(0.01, 0.005, note, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(args.out / "pce_irradiance.png", dpi=90)
-    plt.close(figure)
+    finish(figure, note, args.out / "pce_irradiance.png", plt)
 
     # Storage capacitor charge
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -111,10 +113,7 @@ def main():
     axis.set_title("1 uF from 0 V to the power-good threshold, 1 W/m2", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.text(0.01, 0.005, note, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(args.out / "charge_1uf.png", dpi=90)
-    plt.close(figure)
+    finish(figure, note, args.out / "charge_1uf.png", plt)
 
     # Loss breakdown at tt, 47 kOhm and 3 W/m2, with the limiter
     rows = [row for row in power["tt"] if row["load_ohm"] == "47000"]
@@ -129,10 +128,7 @@ def main():
     axis.set_ylim(0, 100)
     axis.set_title("Where the power goes, 47 kOhm, 3 W/m2, tt, with limiter", fontsize=10)
     axis.legend(fontsize=7, loc="upper left", ncol=2)
-    figure.text(0.01, 0.005, note, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(args.out / "loss_breakdown.png", dpi=90)
-    plt.close(figure)
+    finish(figure, note, args.out / "loss_breakdown.png", plt)
 
 
 if __name__ == "__main__":

@@ -110,7 +110,7 @@ def test_rising_threshold_missing_fails():
 # --------------------------------------------------------------------------
 def test_transistor_deck_on_an_extracted_core(tmp_path):
     netlist = CASES / "model_core.spice"
-    deck = bench.transistor_deck(bench.TRANSISTOR_BENCH, "header.spice", netlist, True)
+    deck = bench.transistor_deck(bench.TRANSISTOR_BENCH, "header.spice", netlist)
     assert deck.startswith("* pce_m15")
     assert ".include header.spice\n.include " + str(netlist) in deck
     assert "xdut.xs1_gn1" in deck and "xdut.xs1.gn1" not in deck
@@ -123,7 +123,7 @@ def test_transistor_deck_on_the_schematic_drops_every_cell_it_has(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text("".join((ROOT / "cells" / name).read_text() for name in
                                ("rect_core.spice", "rect_stage.spice", "isolator.spice", "pv_bias.spice")))
-    deck = bench.transistor_deck(bench.TRANSISTOR_BENCH, "header.spice", netlist, False)
+    deck = bench.transistor_deck(bench.TRANSISTOR_BENCH, "header.spice", netlist)
     assert deck.count(".subckt ") == 1 and ".subckt pull" in deck
     assert "xdut.xs1.gn1" in deck
 
