@@ -21,6 +21,15 @@
 .param tramp    = {5*period}
 
 * --------------------------------------------------------------------------
+* Simulator
+* --------------------------------------------------------------------------
+* reltol is tightened because the NMOS body nodes of the control cells sit
+* microvolts off vss, where Newton's test allows only vntol, while the 0 dBm
+* edge drives them from the rail. At the default the ff run stopped with a
+* time step too small (doc/notes/rail_step.md).
+.option reltol=1e-4
+
+* --------------------------------------------------------------------------
 * Differential source, amplitude stepped at tstep, ramped over five cycles
 * --------------------------------------------------------------------------
 bsrcp  srcp 0  v = ({vbefore} + ({vafter} - {vbefore})*min(1, max(0, time-{tstep})/{tramp}))*min(1, time/{tramp})*sin(6.283185307*{frf}*time)

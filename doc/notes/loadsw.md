@@ -143,3 +143,12 @@ integration method nor a node without a DC path is the likely cause. On the sche
 to their end with the present driver (peaks of 1.337, 1.337, 1.338 and 1.341 V), and gives no row
 value only because the stress probes carry the extracted core's names. The stop therefore comes
 with the extracted core and lies outside the load switch. Its cause has not been found. The row stands in signoff/pending.
+
+## 6 rail_step at ff, cause found
+
+The stop of section 5 is a Newton convergence failure at the internal body nodes of the NMOS with
+their bulk on vss, which the kit's models create with rbodymod=1 and which sit microvolts off vss,
+where the node test allows only vntol. It is brought on by the extracted 18 fF from pb4 to vss, not
+by the load switch, whose xmn_limit2 is named only because its body node is the first failing node
+in ngspice's order. benches/rail_step.sp now runs at a reltol of 1e-4, and the ff run ends normally
+with a rail peak of 1.396 V (doc/notes/rail_step.md). The load switch is unchanged.
