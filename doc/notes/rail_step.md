@@ -71,8 +71,11 @@ rail peak up to it.
 | reltol5 | extracted | reltol=1e-5 | 0.72 | 1.3316 |
 | gear5 | extracted | method=gear, reltol=1e-5 | 0.72 | 1.3316 |
 
-Every stop named the same dbody node. The extracted core without its capacitors gives the
-schematic's rail to five digits, so the devices and their junction entries are not the cause. The
+Every stop named the same dbody node. The extracted devices carry their drawn junction entries
+(a shared source strip gives ps of 3.58 um against 6.58 um in the schematic), the eight photocells
+carry the schematic's area, perimeter and rs_int=0, and no node floats. Without its capacitors the
+extracted core gives the schematic's rail to six digits, so the devices and their junction entries
+are not the cause. The
 one capacitor that brings the stop back is pb4's 18 fF to vss, the junction of stage 4's PMOS-gate
 isolator well with the substrate. It is a real capacitance, so the extracted netlist is right and
 layout/pex_diodes.py is unchanged. The stop follows that netlist and not the time step, because
