@@ -71,22 +71,22 @@ rail peak up to it.
 | reltol5 | extracted | reltol=1e-5 | 0.72 | 1.3316 |
 | gear5 | extracted | method=gear, reltol=1e-5 | 0.72 | 1.3316 |
 
-Every stop named the same dbody node. The extracted devices carry their drawn junction entries
-(a shared source strip gives ps of 3.58 um against 6.58 um in the schematic), the eight photocells
-carry the schematic's area, perimeter and rs_int=0, and no node floats. Without its capacitors the
-extracted core gives the schematic's rail to six digits, so the devices and their junction entries
-are not the cause. The
-one capacitor that brings the stop back is pb4's 18 fF to vss, the junction of stage 4's PMOS-gate
-isolator well with the substrate. It is a real capacitance, so the extracted netlist is right and
-layout/pex_diodes.py is unchanged. The stop follows that netlist and not the time step, because
-the extracted core stops and the schematic core runs at each of three largest steps.
+Every stop named the same dbody node. The extracted devices carry their drawn junction entries (a
+shared source strip gives ps of 3.58 um against 6.58 um in the schematic), the eight photocells
+carry the schematic's area, perimeter and rs_int=0, and every node has the schematic's DC path.
+Without its capacitors the extracted core gives the schematic's rail to six digits, so the devices
+and their junction entries are not the cause. The one capacitor that brings the stop back is pb4's
+18 fF to vss, the junction of stage 4's PMOS-gate isolator well with the substrate. It is a real
+capacitance, so the extracted netlist is right and layout/pex_diodes.py is unchanged. The stop
+follows that netlist and not the time step, because the extracted core stops and the schematic core
+runs at each of three largest steps.
 
 ### 3.2 Mechanism
 
 Newton's iteration stops converging at one time point and never recovers. In a run of the base
 deck with every node saved, the step stood at its 17 ps maximum up to 0.68558 us, then failed,
-and after a few short steps the retries failed at every size down to 6e-17 s. With 100 iterations allowed (itl4) the run
-stops at the same time point, so more iterations do not help.
+and after a few short steps the retries failed at every size down to 6e-17 s. With 100 iterations
+allowed (itl4) the run stops at the same time point, so more iterations do not help.
 
 The named node is an internal body node of the kit's BSIM4 models, which set rbodymod=1 and join
 the body nodes to the bulk through 50 Ohm. The 183 such nodes of the control cells' NMOS, whose
