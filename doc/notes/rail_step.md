@@ -76,10 +76,10 @@ shared source strip gives ps of 3.58 um against 6.58 um in the schematic), the e
 carry the schematic's area, perimeter and rs_int=0, and every node has the schematic's DC path.
 Without its capacitors the extracted core gives the schematic's rail to six digits, so the devices
 and their junction entries are not the cause. The one capacitor that brings the stop back is pb4's
-18 fF to vss, the junction of stage 4's PMOS-gate isolator well with the substrate. It is a real
-capacitance, so the extracted netlist is right and layout/pex_diodes.py is unchanged. The stop
-follows that netlist and not the time step, because the extracted core stops and the schematic core
-runs at each of three largest steps.
+18 fF to vss, the junction of stage 4's PMOS-gate isolator well with the substrate and its wiring.
+It is a real capacitance, so the extracted netlist is right and layout/pex_diodes.py is unchanged.
+The stop follows that netlist and not the time step, because the extracted core stops and the
+schematic core runs at each of three largest steps.
 
 ### 3.2 Mechanism
 
