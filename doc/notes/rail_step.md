@@ -112,8 +112,8 @@ them, so why the looser acceptance reaches a point that Newton cannot leave was 
 The bench sets `.option reltol=1e-4`. reltol of 1e-5, the value of the steady-state benches, also
 runs, at 98 s against 69 s for the scratch case, so the smaller tightening is used. The option is
 kept in the bench rather than in the configuration, because every other bench runs at the default
-and rail_step alone drives the rail at 0 dBm with the on-chip smoothing alone. No other bench was
-rerun, as none of them uses the deck. gmin at ngspice's default of 1e-12, bypass=0 and itl4=100
-stop as before, and method=gear stopped as well at the default reltol (doc/notes/loadsw.md,
+and rail_step is the only bench that steps RF to 0 dBm with the on-chip smoothing alone. No other
+bench was rerun, as none of them uses the deck. gmin at ngspice's default of 1e-12, bypass=0 and
+itl4=100 stop as before, and method=gear stopped as well at the default reltol (doc/notes/loadsw.md,
 section 5). A scratch run with rbodymod=0 in a copy of the kit's models was stopped after 7 minutes
 without a result.
