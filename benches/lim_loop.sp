@@ -36,15 +36,21 @@ cwire_tap tap   bot     5f
 .csparam ilaw = {ilaw}
 .csparam alaw = {alaw}
 
+* The loop is broken at the shunt gate, the one node that the tap, the
+* reference's own rail dependence and the lead path all pass through: the
+* limiter's gate drive and its shunt are instantiated apart, with the
+* injection between them.
+
 * voltage-injection copy
 inortv   0       railv   {inorton}
 rnortv   railv   0       10k
 crailv   railv   0       {crail}
 vlimv    railv   vddv    0
 xrefv    railv   0       vrefv nbiasv okv   ref_beta
-xdutv    vddv    0       vrefv taplv nbiasv okv limiter
-xdivv    railv   tapdv   0     tapstring
-vinj     tapdv   taplv   dc 0 ac 1
+xdivv    railv   tapv    0     tapstring
+xdrivev  vddv    0       vrefv tapv nbiasv okv gatedv repv limiter_drive
+xshuntv  vddv    0       gatesv repv        limiter_shunt
+vinj     gatedv  gatesv  dc 0 ac 1
 
 * current-injection copy
 inorti   0       raili   {inorton}
@@ -52,15 +58,23 @@ rnorti   raili   0       10k
 craili   raili   0       {crail}
 vlimi    raili   vddi    0
 xrefi    raili   0       vrefi nbiasi oki   ref_beta
-xduti    vddi    0       vrefi tapli nbiasi oki limiter
-xdivi    raili   tapdi   0     tapstring
-vprobe   tapdi   tapli   dc 0
-iinj     0       tapli   dc 0 ac 1
+xdivi    raili   tapi    0     tapstring
+xdrivei  vddi    0       vrefi tapi nbiasi oki gatedi repi limiter_drive
+xshunti  vddi    0       gatesi repi        limiter_shunt
+vprobe   gatedi  gatesi  dc 0
+iinj     0       gatesi  dc 0 ac 1
 
-.nodeset v(railv)=1.65 v(raili)=1.65 v(tapdv)=0.485 v(tapdi)=0.485
+.nodeset v(railv)=1.65 v(raili)=1.65 v(tapv)=0.485 v(tapi)=0.485
+
+* The hand-over latch holds either state at DC, and a nodeset alone let
+* some operating points settle with the clamp in charge. A bench-only 1 MOhm
+* from the rail holds both copies handed over to the loop, and carries no
+* current in that state.
+rhandv   vddv    xdrivev.q  1meg
+rhandi   vddi    xdrivei.q  1meg
 
 .control
-save v(tapdv) v(taplv) v(railv) i(vprobe) i(vlimv)
+save v(gatedv) v(gatesv) v(railv) i(vprobe) i(vlimv)
 
 * ------------------------------------------------------------------------
 * Quiescent current, rail held at 1.2 V and 1.6 V by a stiff Norton source
@@ -93,20 +107,25 @@ let vonset = op1.v(railv)
 destroy all
 
 * ------------------------------------------------------------------------
-* Grid: shunt current 0.1 uA to 1 mA and rail capacitance 5 pF to 1 uF,
+* Grid: shunt current 0.05 uA to 1 mA and rail capacitance 5 pF to 1 uF,
 * three points a decade each
 * ------------------------------------------------------------------------
 let pm_deg = 1000
+let pm_loop_dc = 0
 let pm_crail_pf = 0
 let pm_ishunt_ua = 0
 let pm_fc_hz = 0
 let pm_rnorton_k = 0
 let pm_points = 0
+let loop_dc_min = 1e30
 let ishunt_min_ua = 1e6
 let ishunt_max_ua = 0
 let k = 0
-while k < 13
-  let itarget = 1e-7*10^(k/3)
+while k < 14
+  let itarget = 5e-8*10^(k/3)
+  if k = 13
+    let itarget = 1e-3
+  end
 
   * Norton resistance from the law at the delivered current, which adds
   * the reference and divider currents to the shunt's
@@ -142,15 +161,19 @@ while k < 13
     end
     alter crailv = cnow
     alter craili = cnow
-    ac dec 6 0.1 1g
+
+    * The sweep starts far below the integrator's own pole at the gate, so
+    * its first point gives the loop gain at DC.
+    ac dec 6 1e-5 1g
 
     * Tian: voltage ratio, current ratio, then the loop gain
-    let tvolt = -v(tapdv)/v(taplv)
+    let tvolt = -v(gatedv)/v(gatesv)
     let tcurr = -i(vprobe)/(i(vprobe)+1)
     let tloop = (tvolt*tcurr - 1)/(tvolt + tcurr + 2)
     let tmag = mag(tloop)
     let tphase = cph(tloop)*180/pi
     let freq = real(frequency)
+    let tdc = real(tloop[0])
 
     * worst margin over every unity crossing of this run
     let pmrun = 1000
@@ -169,11 +192,15 @@ while k < 13
     end
 
     setplot const
+    if ac1.tdc < loop_dc_min
+      let loop_dc_min = ac1.tdc
+    end
     if ac1.pmrun < 1000
       let pm_points = pm_points + 1
     end
     if ac1.pmrun < pm_deg
       let pm_deg = ac1.pmrun
+      let pm_loop_dc = ac1.tdc
       let pm_crail_pf = cnow*1e12
       let pm_ishunt_ua = ishunt*1e6
       let pm_fc_hz = ac1.fcrun
@@ -187,7 +214,16 @@ end
 
 let vrail_onset_v = vonset
 print limiter_iq_na limiter_i1v6_na vrail_onset_v
-print ishunt_min_ua ishunt_max_ua
-print pm_deg pm_crail_pf pm_ishunt_ua pm_fc_hz pm_rnorton_k pm_points
+print ishunt_min_ua ishunt_max_ua loop_dc_min
+
+* A loop gain at DC that is not positive at any grid point means that
+* another loop is closed through the gate, so no margin of this grid is
+* valid. pm_deg is then not printed and the row fails as unmeasured.
+if loop_dc_min > 0
+  print pm_deg pm_loop_dc pm_crail_pf pm_ishunt_ua pm_fc_hz pm_rnorton_k pm_points
+else
+  echo "loop gain at DC not positive: $&loop_dc_min"
+  print pm_loop_dc pm_crail_pf pm_ishunt_ua pm_points
+end
 .endc
 .end

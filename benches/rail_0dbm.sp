@@ -55,8 +55,8 @@ rbalance  vrail  0      {rnorton}
 * Balance of the limiter loop
 * --------------------------------------------------------------------------
 
-* The lead capacitor charges through the OTA's 50 pA over milliseconds, so
-* the transient starts from the state that the limiter's own loop reaches
+* The lead capacitor charges through the OTA's few nanoamperes over
+* milliseconds, so the transient starts from the state that the limiter's own loop reaches
 * on the Norton source with the RF off, 300 ms after a power-up from 0 V.
 * An operating point does not serve: at ss every stepping fails and the
 * transient operating point that ngspice falls back on leaves the reference
@@ -67,21 +67,22 @@ set noaskquit
 let balanced = 0
 alterparam ton = 1
 reset
-save vrail vref t_lim ref_ok xlimiter.gate xlimiter.lead xlimiter.top
+save vrail vref t_lim ref_ok xlimiter.gate xlimiter.xdrive.lead xlimiter.xdrive.top xlimiter.xdrive.q
 tran 1u 300m 0 20u uic
 meas tran rail_early find v(vrail) at=200m
 delete all
 let last           = length(time) - 1
 let rail_balance   = v(vrail)[last]
 let gate_balance   = v(xlimiter.gate)[last]
-let lead_balance   = v(xlimiter.lead)[last]
-let top_balance    = v(xlimiter.top)[last]
+let lead_balance   = v(xlimiter.xdrive.lead)[last]
+let top_balance    = v(xlimiter.xdrive.top)[last]
 let balance_err_mv = 1000*(v(t_lim)[last] - v(vref)[last])
 let ok_level       = v(ref_ok)[last]/rail_balance
+let handed_level   = v(xlimiter.xdrive.q)[last]/rail_balance
 let lead_drop_mv   = 1000*abs(top_balance - rail_balance) + 1000*abs(gate_balance - lead_balance)
 let settle_mv      = 1000*abs(rail_balance - rail_early)
-print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level lead_drop_mv settle_mv
-if abs(balance_err_mv) < 10 & lead_drop_mv < 1 & settle_mv < 1 & ok_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
+print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level handed_level lead_drop_mv settle_mv
+if abs(balance_err_mv) < 10 & lead_drop_mv < 1 & settle_mv < 1 & ok_level > 0.9 & handed_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
   let balanced = 1
   alterparam ton      = 0
   alterparam vest     = $&rail_balance
@@ -107,7 +108,10 @@ setplot const
 * --------------------------------------------------------------------------
 * Limiter start state
 * --------------------------------------------------------------------------
-.ic v(xlimiter.gate)={vgate} v(xlimiter.lead)={vlead} v(xlimiter.top)={vtop}
+.ic v(xlimiter.gate)={vgate} v(xlimiter.xdrive.lead)={vlead} v(xlimiter.xdrive.top)={vtop}
+
+* The hand-over latch holds either state at DC; the balance ends handed over.
+.ic v(xlimiter.xdrive.q)={vbalance} v(xlimiter.xdrive.qb)=0
 
 * --------------------------------------------------------------------------
 * Bench-only lead servo

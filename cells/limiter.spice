@@ -2,141 +2,216 @@
 * limiter.spice  reference-gated shunt limiter with coarse clamp
 * ==========================================================================
 
-.subckt limiter vdd vss vref tap nbias ref_ok
-
 * --------------------------------------------------------------------------
-* ref_ok inverse
+* Shunt and its replica
 * --------------------------------------------------------------------------
 
-* Skewed high, with 32 fF to the rail, so that ref_ok following a fast rail
-* edge part way does not close the lead switch before the reference is up.
-xinvp    okb   ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xinvn    okb   ref_ok vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xcokb    vdd   okb    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.subckt limiter_shunt vdd vss gate rep
 
-* The clamp's enables follow okb, not ref_ok, so that the clamp lets go of
-* the gate at the same moment as the hold and the lead switch change over.
-xinv2p   okbb  okb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xinv2n   okbb  okb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+* twelve 2/0.15 units, 1 mA at a gate near 0.9 V at ss
+xshunt01 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt02 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt03 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt04 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt05 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt06 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt07 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt08 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt09 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt10 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt11 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xshunt12 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* one more unit on the same gate, one twelfth of the shunt current
+xreplica rep    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+.ends limiter_shunt
 
 * --------------------------------------------------------------------------
-* Tail bias
+* Gate drive: OTA, lead network and coarse clamp
 * --------------------------------------------------------------------------
 
-* unit sink, one I_unit
-xbias    nb1   nbias  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+.subckt limiter_drive vdd vss vref tap nbias ref_ok gate rep
 
-* gate of the bias branch, open while ref_ok is low
-xbsw     pb    ref_ok nb1   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* --------------------------------------------------------------------------
+* Hand-over
+* --------------------------------------------------------------------------
 
-* PMOS mirror 1:1, long for output resistance
-xpdio    pb    pb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtail    tail  pb     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* ref_ok inverse, skewed high, with 32 fF to the rail, so that ref_ok
+* following a fast rail edge part way does not hand over before the
+* reference is up
+xinvp    okb    ref_ok vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinvn    okb    ref_ok vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xcokb    vdd    okb    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* mirror held off while ref_ok is low
-xpoff    pb    ref_ok vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* Clamp active, high once the pull-up starts to drive the gate. The inverter
+* is skewed high, so that a clamp that holds the rail with trip part way
+* down still sets the latch.
+xponinp  pullon trip   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xponinn  pullon trip   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Hand-over latch, NOR pair: set by the clamp once ref_ok is high, reset
+* while ref_ok is low. The loop takes over only from a clamp that drives
+* the gate, so the lead plate takes the gate's own voltage and the hand-over
+* neither kicks the gate nor leaves it at 0 V below the limit.
+xq1p     qm1    okb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+xq2p     q      qb     qm1    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+xq1n     q      okb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xq2n     q      qb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xqb1p    qbm1   pullon vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+xqb2p    qb     q      qbm1   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
+xqb1n    qb     pullon vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xqb2n    qb     q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* lead switch drive, low from the set on. qb alone also falls on a spurious
+* clamp signal at low rails before ref_ok, where trip is not yet defined.
+xlsdp    lsd    q      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xlsdn    lsd    q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* The clamp and the holds let go about 0.5 us after the latch sets, while
+* the lead switch closes at once. qdb falls on one I_unit, so only the set
+* is delayed, and a reset enables the clamp again at once.
+xqdbp    qdb    q      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xqdbn    qdb    q      qdbs   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xqdbl    qdbs   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* At the release qd lifts the gate by about 5 % of the rail through 0.5 pF,
+* so the loop starts that much below the clamp level, which reaches 1.9 V at
+* ss, instead of a few tens of millivolts above it.
+xcrel    qd     gate   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xqdp     qd     qdb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xqdn     qd     qdb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* --------------------------------------------------------------------------
+* Tail from the replica
+* --------------------------------------------------------------------------
+
+* The OTA's tail follows the shunt current, so the integral gain of the loop
+* follows the shunt's own transconductance. The replica current reaches a
+* bank of sixteen diode units, and the tail copies it through sixteen units
+* in series, 1/256 in all.
+xrsw     pb     ref_ok rep    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio01  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio02  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio03  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio04  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio05  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio06  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio07  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio08  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio09  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio10  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio11  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio12  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio13  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio14  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio15  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrdio16  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail01 tail   pb     rt1    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail02 rt1    pb     rt2    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail03 rt2    pb     rt3    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail04 rt3    pb     rt4    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail05 rt4    pb     rt5    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail06 rt5    pb     rt6    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail07 rt6    pb     rt7    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail08 rt7    pb     rt8    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail09 rt8    pb     rt9    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail10 rt9    pb     rt10   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail11 rt10   pb     rt11   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail12 rt11   pb     rt12   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail13 rt12   pb     rt13   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail14 rt13   pb     rt14   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail15 rt14   pb     rt15   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrtail16 rt15   pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* --------------------------------------------------------------------------
+* Tail floor
+* --------------------------------------------------------------------------
+
+* I_unit over eight series units to one diode unit, and over eight series
+* units again to the tail, about 160 pA, so that the OTA still acts with the
+* shunt off
+xfsw     pf     ref_ok fsw    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfsink01 fsw    nbias  fs1    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfsink02 fs1    nbias  fs2    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfsink03 fs2    nbias  fs3    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfsink04 fs3    nbias  fs4    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfsink05 fs4    nbias  fs5    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfsink06 fs5    nbias  fs6    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfsink07 fs6    nbias  fs7    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfsink08 fs7    nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfdio    pf     pf     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xftail01 tail   pf     ft1    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xftail02 ft1    pf     ft2    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xftail03 ft2    pf     ft3    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xftail04 ft3    pf     ft4    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xftail05 ft4    pf     ft5    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xftail06 ft5    pf     ft6    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xftail07 ft6    pf     ft7    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xftail08 ft7    pf     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* both mirrors held off while ref_ok is low
+xpoff    pb     ref_ok vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xpofff   pf     ref_ok vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * --------------------------------------------------------------------------
 * OTA
 * --------------------------------------------------------------------------
 
-* Each input device has a wide twin, in two halves, on the same gate and
-* source that takes all but about 1 % of its side's current away from the
-* load. This sets the OTA's transconductance to about 1 nS at a full I_unit
-* tail, so that the zero of the 10 pF lead sits below the loop crossover
-* with 1 uF on the rail.
-xin1     n3    tap    tail  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xdump1a  dmp   tap    tail  vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
-xdump1b  dtap  tap    tail  vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
-xin2     gate  vref   tail  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xdump2a  dref  vref   tail  vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
-xdump2b  high  vref   tail  vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58
+* Every device of the pair is a 1/1 unit. Each input is four units in
+* series beside seven twins in parallel that dump to ground, so it carries
+* 1/29 of its side.
+xin101   n3     tap    in1_1  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin102   in1_1  tap    in1_2  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin103   in1_2  tap    in1_3  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin104   in1_3  tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin101 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin102 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin103 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin104 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin105 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin106 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin107 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin201   gate   vref   in2_1  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin202   in2_1  vref   in2_2  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin203   in2_2  vref   in2_3  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xin204   in2_3  vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin201 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin202 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin203 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin204 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin205 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin206 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin207 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* load mirror, long for gain at 50 pA
-xload1   n3    n3     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xload2   gate  n3     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
-
-* --------------------------------------------------------------------------
-* Anti-windup
-* --------------------------------------------------------------------------
-
-* The tap-side twin half is compared with twice the vref-side half. Once
-* the rail is about 80 mV below the limit, dmp rises and the shunt gate is
-* pulled down, so the lead capacitor cannot lift it while the rail climbs.
-* The switch is short to keep dmp light, so that it lets go soon after the
-* rail passes the threshold. The 2.9 MOhm in series keeps the pull-down to
-* about 0.2 uA, so the rail walks up at about 20 mV/us after the hand-over.
-* A 0.42/10 um device on dmp gave 0.1 V/us and a dmp five times slower, and
-* the rail ran 0.2 V past the limit before the pull-down let go.
-xdrd     dref  dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xdrm1    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xdrm2    dmp   dref   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xawu     awmid dmp    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
-xrawu    gate  awmid  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=500
-
-* --------------------------------------------------------------------------
-* Over-limit pull-up
-* --------------------------------------------------------------------------
-
-* The vref-side twin half is compared with 1.5 times the tap-side half, so
-* high rises once the rail is about 3 % above the limit. The threshold
-* follows vref and the tap like the loop itself. The pull-up then lifts the
-* gate against the lead capacitor when the rail climbs after the hand-over,
-* which the OTA's 50 pA cannot do.
-xdtd1    dtap  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xdtd2    dtap  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xdtm1    high  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xdtm2    high  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xdtm3    high  dtap   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-
-* high held low while ref_ok is low, when it has no current of its own
-xhoff    high  okb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
-
-* NMOS follower from the rail, off until high is a threshold above the
-* shunt gate. It cannot lift the gate past high less that threshold. The
-* follower is short to keep high light, and the long PMOS above it holds its
-* current to some hundreds of nanoamperes. An inverter and a PMOS pull-up in
-* its place left the operating point of lim_loop unsolved at ss.
-xhlim    hpmid okb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
-xhpull   hpmid high   gate  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42  ps=1.42
-
-* --------------------------------------------------------------------------
-* Shunt
-* --------------------------------------------------------------------------
-
-* 1 mA at a gate near 1 V at ss, leakage 40 pA at tt
-xshunt   vdd   gate   vss   vss  sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96  as=6.96  pd=48.58 ps=48.58
+* load mirror, long for gain at picoamperes
+xload1   n3     n3     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xload2   gate   n3     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * --------------------------------------------------------------------------
 * Lead network
 * --------------------------------------------------------------------------
 
 * 10 pF from the rail to the shunt gate gives the proportional path of the
-* loop. Its rail plate is switched in only once ref_ok is high. Before that
-* the keeper charges the plate to the rail against the gate hold, so that the
-* capacitor holds the rail-to-gate voltage of the clamp when the switch
-* closes. The keeper conducts little below about 0.9 V of rail, so the rail
-* rises as before, and some tens of microamperes once the clamp holds it. At
-* l=0.15 it lifted the gate on a 1.5 V ramp before the trip stage had the
-* supply to turn the strong hold on.
-xlsw     top   okb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xlkeep   top   vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.12  as=0.12  pd=1.42  ps=1.42
-xclead   top   lead   sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-xrlead   lead  gate   vss   sky130_fd_pr__res_high_po w=0.35 l=5
+* loop. Its rail plate is switched in at the hand-over, and the keeper holds
+* it near the rail before that.
+xlsw     top    lsd    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xlkeep   top    vss    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.12  as=0.12  pd=1.42  ps=1.42
+xclead   top    lead   sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+xrlead   lead   gate   vss    sky130_fd_pr__res_high_po w=0.35 l=1
 
 * --------------------------------------------------------------------------
 * Coarse clamp
 * --------------------------------------------------------------------------
 
-* gate hold while ref_ok is low, weak against the clamp pull-up
-xhold    gate  okb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* gate hold until the hand-over, weak against the clamp pull-up
+xhold    gate   qdb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * stronger hold, sinks the keeper current, opened by the trip stage
-xhstr1   gate  okb    hmid  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xhstr2   hmid  trip   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xhstr1   gate   qdb    hmid   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xhstr2   hmid   trip   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* level detector, powered only while ref_ok is low
-xcsw     s0    okbb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* level detector, powered until the hand-over
+xcsw     s0    qd     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xcs1     s1    s1     s0    s0   sky130_fd_pr__pfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
 xcs2     s1    s1     det   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
 xrdet    det   vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=1350
@@ -149,11 +224,11 @@ xtrip    trip  det    vss   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.15 ad=9.28  
 xtload   trip  vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * Gate pull-up, three in series. The top device is off while ref_ok is high
-* and long, so that at ff and 70 C the stack leaks less than the OTA's
-* 50 pA output. The two fast devices keep the trip node light.
-xpen     pen   okbb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpsw     pmid  trip   pen   vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
-xpull    gate  trip   pmid  vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+* and long, so that at ff and 70 C the stack leaks little into the gate
+* after the hand-over.
+xpen     pen    qd     vdd    vdd  sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpsw     pmid   trip   pen    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+xpull    gate   trip   pmid   vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
@@ -162,21 +237,33 @@ xpull    gate  trip   pmid  vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  
 * top includes the MIM bottom plate, about 0.04 fF/um2
 cwire_gate  gate  vss  10f
 cwire_top   top   vss  200f
-cwire_tail  tail  vss  3f
+cwire_tail  tail  vss  5f
 cwire_n3    n3    vss  2f
-cwire_dmp   dmp   vss  2f
+cwire_rep   rep   vss  5f
+cwire_pb    pb    vss  5f
+cwire_pf    pf    vss  2f
 cwire_okb   okb   vss  3f
-cwire_okbb  okbb  vss  3f
+cwire_pullon pullon vss 2f
+cwire_q     q     vss  2f
+cwire_qb    qb    vss  3f
+cwire_qdb   qdb   vss  2f
+cwire_qdbs  qdbs  vss  1f
+cwire_qd    qd    vss  3f
+cwire_lsd   lsd   vss  2f
 cwire_det   det   vss  3f
 cwire_trip  trip  vss  3f
-cwire_pb    pb    vss  2f
 cwire_s0    s0    vss  3f
 cwire_pen   pen   vss  5f
 cwire_lead  lead  vss  2f
 cwire_hmid  hmid  vss  2f
-cwire_dtap  dtap  vss  2f
-cwire_high  high  vss  3f
-cwire_awmid awmid vss  1f
-cwire_hpmid hpmid vss  1f
 
+.ends limiter_drive
+
+* --------------------------------------------------------------------------
+* Limiter
+* --------------------------------------------------------------------------
+
+.subckt limiter vdd vss vref tap nbias ref_ok
+xdrive   vdd vss vref tap nbias ref_ok gate rep   limiter_drive
+xshunt   vdd vss gate rep                         limiter_shunt
 .ends limiter
