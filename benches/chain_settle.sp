@@ -87,7 +87,7 @@ rmcust    vswst   0       1meg
 
 .control
 set noaskquit
-save railm10 railp0 railst vrefm10 vrefp0 vrefst okm10 okp0 okst vswm10 vswp0 vswst xm10.xlimiter.gate xp0.xlimiter.gate xst.xlimiter.gate xm10.xlimiter.xdrive.top xp0.xlimiter.xdrive.top xst.xlimiter.xdrive.top xm10.xlimiter.xdrive.q
+save railm10 railp0 railst vrefm10 vrefp0 vrefst okm10 okp0 okst vswm10 vswp0 vswst xm10.xlimiter.gate xp0.xlimiter.gate xst.xlimiter.gate xm10.xlimiter.xdrive.top xp0.xlimiter.xdrive.top xst.xlimiter.xdrive.top xm10.xlimiter.xdrive.okd
 
 * run to the jump, switch the step copy to the 0 dBm resistance, go on
 * Every node starts at 0 V (uic), as at power-up. The operating point at
@@ -148,7 +148,7 @@ print peak_m10_v peak_0dbm_v prestep_peak_v err_m10_pct err_0dbm_pct
 print vref_m10_v vref_0dbm_v rail_m10_v rail_0dbm_v rail_step_v t_on_m10_us t_on_0dbm_us
 
 * waveforms for the design notes, on a 20 ns grid
-linearize railm10 railp0 railst vrefm10 vrefp0 vrefst okm10 okp0 okst vswm10 vswp0 vswst xm10.xlimiter.gate xp0.xlimiter.gate xst.xlimiter.gate xm10.xlimiter.xdrive.top xp0.xlimiter.xdrive.top xst.xlimiter.xdrive.top xm10.xlimiter.xdrive.q
-wrdata chain_waves.txt railm10 railp0 railst vrefm10 vrefp0 vrefst okm10 okp0 okst vswm10 vswp0 vswst xm10.xlimiter.gate xp0.xlimiter.gate xst.xlimiter.gate xm10.xlimiter.xdrive.top xp0.xlimiter.xdrive.top xst.xlimiter.xdrive.top xm10.xlimiter.xdrive.q
+linearize railm10 railp0 railst vrefm10 vrefp0 vrefst okm10 okp0 okst vswm10 vswp0 vswst xm10.xlimiter.gate xp0.xlimiter.gate xst.xlimiter.gate xm10.xlimiter.xdrive.top xp0.xlimiter.xdrive.top xst.xlimiter.xdrive.top xm10.xlimiter.xdrive.okd
+wrdata chain_waves.txt railm10 railp0 railst vrefm10 vrefp0 vrefst okm10 okp0 okst vswm10 vswp0 vswst xm10.xlimiter.gate xp0.xlimiter.gate xst.xlimiter.gate xm10.xlimiter.xdrive.top xp0.xlimiter.xdrive.top xst.xlimiter.xdrive.top xm10.xlimiter.xdrive.okd
 .endc
 .end

@@ -66,12 +66,6 @@ iinj     0       gatesi  dc 0 ac 1
 
 .nodeset v(railv)=1.65 v(raili)=1.65 v(tapv)=0.485 v(tapi)=0.485
 
-* The hand-over latch holds either state at DC, and a nodeset alone let
-* some operating points settle with the clamp in charge. A bench-only 1 MOhm
-* from the rail holds both copies handed over to the loop, and carries no
-* current in that state.
-rhandv   vddv    xdrivev.q  1meg
-rhandi   vddi    xdrivei.q  1meg
 
 .control
 save v(gatedv) v(gatesv) v(railv) i(vprobe) i(vlimv)

@@ -67,7 +67,7 @@ set noaskquit
 let balanced = 0
 alterparam ton = 1
 reset
-save vrail vref t_lim ref_ok xlimiter.gate xlimiter.xdrive.lead xlimiter.xdrive.top xlimiter.xdrive.q
+save vrail vref t_lim ref_ok xlimiter.gate xlimiter.xdrive.lead xlimiter.xdrive.top
 tran 1u 300m 0 20u uic
 meas tran rail_early find v(vrail) at=200m
 delete all
@@ -78,11 +78,10 @@ let lead_balance   = v(xlimiter.xdrive.lead)[last]
 let top_balance    = v(xlimiter.xdrive.top)[last]
 let balance_err_mv = 1000*(v(t_lim)[last] - v(vref)[last])
 let ok_level       = v(ref_ok)[last]/rail_balance
-let handed_level   = v(xlimiter.xdrive.q)[last]/rail_balance
 let lead_drop_mv   = 1000*abs(top_balance - rail_balance) + 1000*abs(gate_balance - lead_balance)
 let settle_mv      = 1000*abs(rail_balance - rail_early)
-print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level handed_level lead_drop_mv settle_mv
-if abs(balance_err_mv) < 10 & lead_drop_mv < 1 & settle_mv < 1 & ok_level > 0.9 & handed_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
+print rail_balance gate_balance lead_balance top_balance balance_err_mv ok_level lead_drop_mv settle_mv
+if abs(balance_err_mv) < 10 & lead_drop_mv < 1 & settle_mv < 1 & ok_level > 0.9 & rail_balance > 1 & rail_balance < 3 & gate_balance > 0.1 & gate_balance < rail_balance
   let balanced = 1
   alterparam ton      = 0
   alterparam vest     = $&rail_balance
@@ -109,9 +108,6 @@ setplot const
 * Limiter start state
 * --------------------------------------------------------------------------
 .ic v(xlimiter.gate)={vgate} v(xlimiter.xdrive.lead)={vlead} v(xlimiter.xdrive.top)={vtop}
-
-* The hand-over latch holds either state at DC; the balance ends handed over.
-.ic v(xlimiter.xdrive.q)={vbalance} v(xlimiter.xdrive.qb)=0
 
 * --------------------------------------------------------------------------
 * Bench-only lead servo

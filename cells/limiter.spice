@@ -38,48 +38,29 @@ xreplica rep    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58
 * --------------------------------------------------------------------------
 
 * ref_ok inverse, skewed high, with 32 fF to the rail, so that ref_ok
-* following a fast rail edge part way does not hand over before the
-* reference is up
+* following a fast rail edge part way does not close the lead switch before
+* the reference is up
 xinvp    okb    ref_ok vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xinvn    okb    ref_ok vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xcokb    vdd    okb    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* Clamp active, high once the pull-up starts to drive the gate. The inverter
-* is skewed high, so that a clamp that holds the rail with trip part way
-* down still sets the latch.
-xponinp  pullon trip   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xponinn  pullon trip   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* The lead switch closes at okb. The holds let go about 0.1 us later, at
+* okh, so that the charge that the switch moves onto the lead capacitor
+* drains to ground and does not reach the shunt.
+xokhbp   okhb   okb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xokhbn   okhb   okb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xcokhb   okhb   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xokhp    okh    okhb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xokhn    okh    okhb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* Hand-over latch, NOR pair: set by the clamp once ref_ok is high, reset
-* while ref_ok is low. The loop takes over only from a clamp that drives
-* the gate, so the lead plate takes the gate's own voltage and the hand-over
-* neither kicks the gate nor leaves it at 0 V below the limit.
-xq1p     qm1    okb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
-xq2p     q      qb     qm1    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
-xq1n     q      okb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xq2n     q      qb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xqb1p    qbm1   pullon vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
-xqb2p    qb     q      qbm1   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
-xqb1n    qb     pullon vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xqb2n    qb     q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-
-* lead switch drive, low from the set on. qb alone also falls on a spurious
-* clamp signal at low rails before ref_ok, where trip is not yet defined.
-xlsdp    lsd    q      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xlsdn    lsd    q      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-
-* The clamp and the holds let go about 0.5 us after the latch sets, while
-* the lead switch closes at once. qdb falls on one I_unit, so only the set
-* is delayed, and a reset enables the clamp again at once.
-xqdbp    qdb    q      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xqdbn    qdb    q      qdbs   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xqdbl    qdbs   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
-* At the release qd lifts the gate by about 5 % of the rail through 0.5 pF,
-* so the loop starts that much below the clamp level, which reaches 1.9 V at
-* ss, instead of a few tens of millivolts above it.
-xcrel    qd     gate   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xqdp     qd     qdb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-xqdn     qd     qdb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+* The clamp stays enabled, and the edge hold below takes the gate, until
+* okbb rises some 0.3 us after okb. Both edges fall at once when ref_ok
+* falls.
+xinv2p   okbb   okb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
+xinv2n   okbb   okb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xcokbb   okbb   vss    sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xokdp    okd    okbb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+xokdn    okd    okbb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * --------------------------------------------------------------------------
 * Tail from the replica
@@ -192,9 +173,9 @@ xload2   gate   n3     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29
 * --------------------------------------------------------------------------
 
 * 10 pF from the rail to the shunt gate gives the proportional path of the
-* loop. Its rail plate is switched in at the hand-over, and the keeper holds
-* it near the rail before that.
-xlsw     top    lsd    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* loop. Its rail plate is switched in once ref_ok is high, and the keeper
+* holds it near the rail before that.
+xlsw     top    okb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xlkeep   top    vss    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.12  as=0.12  pd=1.42  ps=1.42
 xclead   top    lead   sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 xrlead   lead   gate   vss    sky130_fd_pr__res_high_po w=0.35 l=1
@@ -203,15 +184,25 @@ xrlead   lead   gate   vss    sky130_fd_pr__res_high_po w=0.35 l=1
 * Coarse clamp
 * --------------------------------------------------------------------------
 
-* gate hold until the hand-over, weak against the clamp pull-up
-xhold    gate   qdb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* gate hold while ref_ok is low, weak against the clamp pull-up
+xhold    gate   okh    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* Edge hold, from okh until okd: one more shunt unit, diode connected,
+* takes the gate. The shunt then carries twelve times the lead current, so
+* the rail rises about thirteen times more slowly, and when the hold lets go
+* the gate sits where the shunt carries most of the source current instead
+* of at 0 V. Its switches sit below it, near ground, because above it they
+* had too little gate drive to pass its current.
+xedge    gate   gate   edge   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xwin1    edge   okhb   wmid   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xwin2    wmid   okd    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * stronger hold, sinks the keeper current, opened by the trip stage
-xhstr1   gate   qdb    hmid   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xhstr1   gate   okh    hmid   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhstr2   hmid   trip   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* level detector, powered until the hand-over
-xcsw     s0    qd     vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* level detector, powered until okbb rises
+xcsw     s0    okbb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xcs1     s1    s1     s0    s0   sky130_fd_pr__pfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
 xcs2     s1    s1     det   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
 xrdet    det   vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=1350
@@ -225,8 +216,8 @@ xtload   trip  vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.12  
 
 * Gate pull-up, three in series. The top device is off while ref_ok is high
 * and long, so that at ff and 70 C the stack leaks little into the gate
-* after the hand-over.
-xpen     pen    qd     vdd    vdd  sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
+* once ref_ok is high.
+xpen     pen    okbb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpsw     pmid   trip   pen    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xpull    gate   trip   pmid   vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
@@ -243,13 +234,12 @@ cwire_rep   rep   vss  5f
 cwire_pb    pb    vss  5f
 cwire_pf    pf    vss  2f
 cwire_okb   okb   vss  3f
-cwire_pullon pullon vss 2f
-cwire_q     q     vss  2f
-cwire_qb    qb    vss  3f
-cwire_qdb   qdb   vss  2f
-cwire_qdbs  qdbs  vss  1f
-cwire_qd    qd    vss  3f
-cwire_lsd   lsd   vss  2f
+cwire_okhb  okhb  vss  2f
+cwire_okh   okh   vss  2f
+cwire_okbb  okbb  vss  3f
+cwire_okd   okd   vss  2f
+cwire_wmid  wmid  vss  1f
+cwire_edge  edge  vss  2f
 cwire_det   det   vss  3f
 cwire_trip  trip  vss  3f
 cwire_s0    s0    vss  3f
