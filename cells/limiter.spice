@@ -8,7 +8,7 @@
 
 .subckt limiter_shunt vdd vss gate rep
 
-* twelve 2/0.15 units, 1 mA at a gate near 0.9 V at ss
+* twelve 2/0.15 units, 8.0 uA each at a 0.68 V gate at the onset at tt
 xshunt01 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xshunt02 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xshunt03 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -22,7 +22,8 @@ xshunt10 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58
 xshunt11 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xshunt12 vdd    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* one more unit on the same gate, one twelfth of the shunt current
+* One more unit on the same gate. Its drain sits about 1 V below the
+* shunt's, so at the onset it carries 4.0 uA, half of a shunt unit, at tt.
 xreplica rep    gate   vss    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 .ends limiter_shunt
@@ -44,18 +45,15 @@ xinvp    okb    ref_ok vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29
 xinvn    okb    ref_ok vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xcokb    vdd    okb    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* The lead switch closes at okb. The holds let go about 0.1 us later, at
-* okh, so that the charge that the switch moves onto the lead capacitor
-* drains to ground and does not reach the shunt.
+* The lead switch closes at okb, and the holds let go shortly after, at okh.
+* The clamp stays enabled, and the edge hold below takes the gate, until
+* okbb rises some 0.3 us after okb. Both fall at once when ref_ok falls.
 xokhbp   okhb   okb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xokhbn   okhb   okb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xcokhb   okhb   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xokhp    okh    okhb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xokhn    okh    okhb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* The clamp stays enabled, and the edge hold below takes the gate, until
-* okbb rises some 0.3 us after okb. Both edges fall at once when ref_ok
-* falls.
 xinv2p   okbb   okb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xinv2n   okbb   okb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xcokbb   okbb   vss    sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -69,7 +67,7 @@ xokdn    okd    okbb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * The OTA's tail follows the shunt current, so the integral gain of the loop
 * follows the shunt's own transconductance. The replica current reaches a
 * bank of sixteen diode units, and the tail copies it through sixteen units
-* in series, 1/256 in all.
+* in series, 1/256 in all: 16 nA at the onset at tt.
 xrsw     pb     ref_ok rep    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrdio01  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xrdio02  pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -108,9 +106,9 @@ xrtail16 rt15   pb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29
 * Tail floor
 * --------------------------------------------------------------------------
 
-* I_unit over eight series units to one diode unit, and over eight series
-* units again to the tail, about 160 pA, so that the OTA still acts with the
-* shunt off
+* I_unit over eight series units to one diode unit (1.4 nA at tt), and over
+* eight series units again to the tail (0.21 nA), so that the OTA still acts
+* with the shunt off
 xfsw     pf     ref_ok fsw    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfsink01 fsw    nbias  fs1    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xfsink02 fs1    nbias  fs2    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -139,30 +137,37 @@ xpofff   pf     ref_ok vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12
 * --------------------------------------------------------------------------
 
 * Every device of the pair is a 1/1 unit. Each input is four units in
-* series beside seven twins in parallel that dump to ground, so it carries
-* 1/29 of its side.
+* series beside seven twins in parallel, so it carries
+* about 1/26 of its side (0.32 of 8.1 nA at the onset at tt).
 xin101   n3     tap    in1_1  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin102   in1_1  tap    in1_2  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin103   in1_2  tap    in1_3  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin104   in1_3  tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin101 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin102 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin103 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin104 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin105 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin106 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin107 vss    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin101 dmp    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin102 dmp    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin103 dmp    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin104 dmp    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin105 dmp    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin106 dmp    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin107 dmp    tap    tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin201   gate   vref   in2_1  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin202   in2_1  vref   in2_2  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin203   in2_2  vref   in2_3  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin204   in2_3  vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin201 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin202 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin203 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin204 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin205 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin206 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xtwin207 vss    vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin201 dref   vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin202 dref   vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin203 dref   vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin204 dref   vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin205 dref   vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin206 dref   vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtwin207 dref   vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Below-limit detector: the tap-side twins' current against twice the
+* vref-side twins' current. dmp rises once the rail is some 80 mV below the
+* limit, and the edge hold then takes the gate again.
+xdrd     dref   dref   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdrm1    dmp    dref   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+xdrm2    dmp    dref   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * load mirror, long for gain at picoamperes
 xload1   n3     n3     vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -187,15 +192,26 @@ xrlead   lead   gate   vss    sky130_fd_pr__res_high_po w=0.35 l=1
 * gate hold while ref_ok is low, weak against the clamp pull-up
 xhold    gate   okh    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* Edge hold, from okh until okd: one more shunt unit, diode connected,
-* takes the gate. The shunt then carries twelve times the lead current, so
-* the rail rises about thirteen times more slowly, and when the hold lets go
-* the gate sits where the shunt carries most of the source current instead
-* of at 0 V. Its switches sit below it, near ground, because above it they
-* had too little gate drive to pass its current.
-xedge    gate   gate   edge   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Edge hold, from okh until okd: three more shunt units, diode connected,
+* take the gate. The shunt then carries four times the current that reaches
+* the gate through the lead capacitor, so the rail rises about five times
+* more slowly, and when the hold lets go the gate sits where the shunt
+* carries most of the source current instead of at 0 V. The switches sit
+* below the diodes, near ground, because above them they had too little gate
+* drive to pass the diode current.
+xedge1   gate   gate   edge   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xedge2   gate   gate   edge   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xedge3   gate   gate   edge   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xwin1    edge   okhb   wmid   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xwin2    wmid   okd    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Below the limit the edge diodes also bleed the gate, through one I_unit,
+* so that a gate that the hand-over left high on a held rail relaxes to the
+* shunt's edge of conduction. One I_unit moves the gate by about 1 mV/us,
+* slow against vref's settling after ref_ok, which moves the limit.
+xaw1     edge   dmp    awmid  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xaw2     awmid  ref_ok awlim  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xawl     awlim  nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * stronger hold, sinks the keeper current, opened by the trip stage
 xhstr1   gate   okh    hmid   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -240,6 +256,10 @@ cwire_okbb  okbb  vss  3f
 cwire_okd   okd   vss  2f
 cwire_wmid  wmid  vss  1f
 cwire_edge  edge  vss  2f
+cwire_dmp   dmp   vss  2f
+cwire_dref  dref  vss  2f
+cwire_awmid awmid vss  1f
+cwire_awlim awlim vss  1f
 cwire_det   det   vss  3f
 cwire_trip  trip  vss  3f
 cwire_s0    s0    vss  3f

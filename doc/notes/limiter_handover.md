@@ -1,0 +1,98 @@
+# Limiter hand-over at ref_ok
+
+## 1 Design
+
+Until ref_ok the coarse clamp drives the shunt gate. The weak hold and the strong hold keep the gate
+low, the clamp's pull-up lifts it once the rail passes the detector's level, the lead capacitor's
+rail plate is open, and the keeper holds that plate near the rail. At ref_ok the precise loop takes
+over in three steps, set by two delayed copies of okb (the inverse of ref_ok).
+
+| Step | Signal | Time after ref_ok, tt | What changes |
+|---|---|---|---|
+| 1 | okb falls | 0 | the lead switch closes, the OTA's tail and floor are enabled |
+| 2 | okh falls | shortly after | the weak and strong holds let go, the edge hold takes the gate |
+| 3 | okbb rises, okd falls | about 0.3 us | the edge hold and the clamp let go, the loop alone drives the gate |
+
+The edge hold is a thirteenth shunt unit, diode connected, switched onto the gate from its source
+side. While it holds, the shunt carries twelve times the current that reaches the gate through the
+lead capacitor, so a rising rail is slowed about thirteen times and a falling one is not held up.
+When it lets go the gate sits where the shunt carries most of the source current, at the shunt's
+edge of conduction for that current, instead of at 0 V. The rail is then held by the lead path
+near the level it had at the hand-over and moves on at the speed of the loop's integral, which
+follows the shunt current (limiter_loop.md). When ref_ok falls, okh and okbb return at once and the
+clamp and holds are in charge again.
+
+The coarse clamp's detector is unchanged. Its enable, like the clamp's pull-up enable, is okbb, so
+the clamp stays enabled during the edge hold. A detector with an active-high trip, as planned for
+the clamp's new detector, needs an inverter in front of the pull-up (xpsw, xpull) and of the strong
+hold (xhstr2), which take trip as an active-low signal here, and its enable is the inverse of okbb.
+
+## 2 Figures
+
+The table gives chain_settle from `signoff sim signoff/sagharvest.toml chain_settle --corner C`
+on the schematic, each corner read from its own run log (runs f_cs_tt, f_cs_ss and f_cs_ff).
+
+CHAIN_TABLE
+
+The rail dips when the lead switch closes, because the plate charges from the rail. On the -10 dBm
+copy at tt the rail falls from 1.478 V at ref_ok to 1.380 V and is back at 1.45 V by the end of the
+edge hold. The dip is largest on the step copy, which starts on the -15 dBm fit and reaches ref_ok
+while still rising fast: 1.00 to 0.75 V at ff and 1.27 to 1.01 V at ss (runs c8_ff and c8_ss, same
+cell). No copy needs a walk to reach its regulated level, so vref settles well inside the row.
+
+MAIN_TEXT
+
+## 3 Failures
+
+Each attempt below ran chain_settle with `signoff sim` on the schematic, with the OTA of
+limiter_loop.md in place.
+
+### 3.1 Holds until the clamp lets go, gate at 0 V
+
+The holds and the clamp let go about 0.5 us after the lead switch closed, so the charge of the
+switch drained to ground. The gate was then left at 0 V, and on the -10 dBm copy at tt the rail rose
+from 1.67 to 2.13 V before the lead path had lifted the gate into conduction (peak 2.132 V, step
+peak 2.022 V). This is the case that the edge of conduction must serve.
+
+### 3.2 Edge hold with its switches above the diode
+
+The diode unit first had its two switches between the gate and its drain. With the gate near
+0.6 V their gate drive was some 0.6 V, too little to pass the diode's current, and the gate stayed
+where the switch's charge had left it (0.61 V on the -10 dBm copy at tt). The rails ended low and
+flat (1.227 V at -10 dBm, 0.963 V on the step copy at tt). The switches now sit between the diode's
+source and ground.
+
+### 3.3 Hand-over latched on the clamp
+
+A NOR latch, set by the clamp's trip once ref_ok was high, handed over only from a clamp that
+drove the gate, so the plate took the gate's own voltage. Three faults were seen.
+
+- Driven from the latch's own qb, the lead switch also closed on a spurious trip at low rails
+  before ref_ok, and the rail stalled near 0.8 V for a microsecond at -10 dBm and tt.
+- With that mended the rail waited for the clamp's level, which the present detector puts near
+  1.9 V at ss: chain_rail_peak 1.934 V and chain_step_peak 2.031 V at ss (1.714 and 1.812 V at tt,
+  1.423 and 1.514 V at ff). On the -15 dBm copy the clamp held the rail without a full trip and the
+  gate stayed near 0 V until the step.
+- A latch input skewed to set on a partial trip set on undefined trip levels at low rails, and the
+  step copy then reached 2.194 V at ss before the step.
+
+### 3.4 Strong hold during the plate's charge
+
+Three 4/0.15 NMOS in series (on ref_ok, okh and trip) held the gate at 0 V while the switch charged
+the plate. The gate stayed down, but the plate's charge came from the rail all the same, and the
+rail fell from 1.476 to 1.195 V on the -10 dBm copy at tt, more than without the hold (1.380 V).
+The gate then had to rise by a threshold, and the rail ended at 1.72 V.
+
+### 3.5 Operating point of chain_settle at ss
+
+With the new limiter the operating point at zero current stopped at ss with "2.02789e+182, 2 out of
+range for ^" from a resistor body model. Every node starts at 0 V in the bench, so the transient now
+runs with uic, as lim_dc does.
+
+## 4 Open points
+
+The dip at the hand-over is the lead capacitor's charge sharing with a plate that lags the rail,
+because the keeper conducts little while the rail rises fast. A rail that rises slowly reaches
+ref_ok with the plate at the rail and does not dip. With 1 uF of storage the edge hold leaves the
+gate far below the source current's level, because the lead current is small, and by the analysis the rail
+rises some 0.2 to 0.3 V above its level at the hand-over before the lead path holds it. No bench runs the chain with 1 uF.
