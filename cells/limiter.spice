@@ -163,8 +163,8 @@ xtwin206 dref   vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29
 xtwin207 dref   vref   tail   vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Below-limit detector: the tap-side twins' current against twice the
-* vref-side twins' current. dmp rises once the rail is some 80 mV below the
-* limit, and the edge hold then takes the gate again.
+* vref-side twins' current. dmp sits at 21 mV at the onset and at 1.0 V on a
+* held 1.2 V rail at tt, where the edge diodes then bleed the gate.
 xdrd     dref   dref   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdrm1    dmp    dref   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xdrm2    dmp    dref   vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58

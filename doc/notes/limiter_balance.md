@@ -3,9 +3,9 @@
 ## 1 Design
 
 rail_0dbm reads the rail while the limiter's precise loop holds it. In the product the coarse
-clamp holds the rail until ref_ok, and the OTA then charges the 10 pF lead capacitor with about
-50 pA, some 5 mV/ms at the shunt gate, so the loop reaches its balance only after milliseconds. A
-bench run of a few microseconds from an operating point with ref_ok high never gets there. The
+clamp holds the rail until ref_ok, and the OTA then charges the 10 pF lead capacitor with a
+current of nanoamperes that follows the shunt current (limiter_loop.md), so the loop reaches its
+balance only after milliseconds. A bench run of a few microseconds from an operating point with ref_ok high never gets there. The
 bench therefore starts the shunt gate, both plates of the lead capacitor and the rail at the
 balance, where the shunt sinks the rectifier's current less the load's at the rail where t_lim
 meets vref.
@@ -16,8 +16,8 @@ The balance is found in the bench's first control block, before steady.inc runs.
    1 s) and a bench-only Norton source on the rail (ibalance and rbalance, 114 uA and 175 kOhm).
    These are the 0 dBm and 3 W/m2 fit of rect_norton at tt on the schematic core
    (doc/notes/chain_settle.md). The limiter powers up through its coarse clamp and hands over to
-   its own loop, and the end of the run gives the rail, xlimiter.gate, xlimiter.lead and
-   xlimiter.top.
+   its own loop, and the end of the run gives the rail, xlimiter.gate, xlimiter.xdrive.lead
+   and xlimiter.xdrive.top.
 2. The balance is accepted only if it passes every check in the table below. Otherwise the run
    ends with exit code 1 before the conversion transient, and no figure is printed.
 3. The Norton source is removed and the carrier's start restored by alterparam and reset. The
@@ -95,4 +95,4 @@ At tt and ff it gives the same rail, gate and balance_err_mv as the operating po
 deck (1.649 and 1.619 V, 3.10 and 2.96 mV). At ss it gives 1.676 V and 3.25 mV, against 1.624 V
 and -5.66 mV from the fallback, so the -5.66 mV that the first deck read as the limiter's own error
 at ss was the fallback's. A run of 300 us instead ended with the tap 23 mV above vref, because the
-lead capacitor's charge follows the OTA's 50 pA over milliseconds.
+lead capacitor's charge followed the OTA's 50 pA of that time over milliseconds.

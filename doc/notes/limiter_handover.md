@@ -5,22 +5,28 @@
 Until ref_ok the coarse clamp drives the shunt gate. The weak hold and the strong hold keep the gate
 low, the clamp's pull-up lifts it once the rail passes the detector's level, the lead capacitor's
 rail plate is open, and the keeper holds that plate near the rail. At ref_ok the precise loop takes
-over in three steps, set by two delayed copies of okb (the inverse of ref_ok).
+over in three steps, set by two delayed copies of okb (the inverse of ref_ok). The table gives
+them.
 
 | Step | Signal | Time after ref_ok, tt | What changes |
 |---|---|---|---|
 | 1 | okb falls | 0 | the lead switch closes, the OTA's tail and floor are enabled |
 | 2 | okh falls | shortly after | the weak and strong holds let go, the edge hold takes the gate |
-| 3 | okbb rises, okd falls | about 0.3 us | the edge hold and the clamp let go, the loop alone drives the gate |
+| 3 | okbb rises, okd falls | about 0.3 us | the edge hold and the clamp let go, the loop drives the gate |
 
-The edge hold is a thirteenth shunt unit, diode connected, switched onto the gate from its source
-side. While it holds, the shunt carries twelve times the current that reaches the gate through the
-lead capacitor, so a rising rail is slowed about thirteen times and a falling one is not held up.
+The edge hold is three more shunt units, diode connected, switched onto the gate from their source
+side. While it holds, the shunt carries four times the current that reaches the gate through the
+lead capacitor, so a rising rail is slowed about five times and a falling one is not held up.
 When it lets go the gate sits where the shunt carries most of the source current, at the shunt's
 edge of conduction for that current, instead of at 0 V. The rail is then held by the lead path
-near the level it had at the hand-over and moves on at the speed of the loop's integral, which
-follows the shunt current (limiter_loop.md). When ref_ok falls, okh and okbb return at once and the
-clamp and holds are in charge again.
+near the level it had at the hand-over.
+
+Below the limit the same diodes bleed the gate through one I_unit, enabled by a comparison of the
+OTA's tap-side twins with twice its vref-side twins (limiter_loop.md). A gate that the hand-over
+left high on a rail held by a stiff source, as in the iq bench, thus relaxes to the edge of
+conduction within some 100 us. One I_unit moves the gate by about 1 mV/us, slowly against vref's
+settling after ref_ok, which moves the limit. When ref_ok falls, okh and okbb return at once and
+the clamp and holds are in charge again.
 
 The coarse clamp's detector is unchanged. Its enable, like the clamp's pull-up enable, is okbb, so
 the clamp stays enabled during the edge hold. A detector with an active-high trip, as planned for
@@ -30,17 +36,35 @@ hold (xhstr2), which take trip as an active-low signal here, and its enable is t
 ## 2 Figures
 
 The table gives chain_settle from `signoff sim signoff/sagharvest.toml chain_settle --corner C`
-on the schematic, each corner read from its own run log (runs f_cs_tt, f_cs_ss and f_cs_ff).
+on the schematic, each corner read from its own run log (runs z_cs_tt, z_cs_ss and z_cs_ff).
 
-CHAIN_TABLE
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| vrail_peak_v, -10 and 0 dBm copies, whole run | at most 1.9 V | 1.656 | 1.890 | 1.436 |
+| peak at -10 dBm | | 1.505 | 1.638 | 1.321 |
+| peak at 0 dBm | | 1.656 | 1.890 | 1.436 |
+| vref_err_pct, 20 to 40 us | at most 2 % | 0.26 | 0.94 | 0.06 |
+| step_peak_v, 30 to 40 us | at most 1.9 V | 1.595 | 1.678 | 1.471 |
+| rail at 40 us, -10 dBm | | 1.504 | 1.638 | 1.320 |
+| rail at 40 us, 0 dBm | | 1.636 | 1.817 | 1.435 |
+| vsw at 1.1 V at -10 dBm | | 4.17 us | 4.84 us | 3.92 us |
+
+Before this change the same bench gave 1.699, 1.879 and 1.669 V of rail peak, 0.60, 0.77 and
+1.98 % of vref error and 1.694, 1.752 and 1.524 V of step peak at tt, ss and ff (chain_settle.md,
+section 3), and the last CI run recorded 2.28 % at ss. The 1.890 V peak at ss comes from the
+coarse clamp on the 0 dBm edge before ref_ok, as before (1.879 V).
 
 The rail dips when the lead switch closes, because the plate charges from the rail. On the -10 dBm
-copy at tt the rail falls from 1.478 V at ref_ok to 1.380 V and is back at 1.45 V by the end of the
-edge hold. The dip is largest on the step copy, which starts on the -15 dBm fit and reaches ref_ok
-while still rising fast: 1.00 to 0.75 V at ff and 1.27 to 1.01 V at ss (runs c8_ff and c8_ss, same
-cell). No copy needs a walk to reach its regulated level, so vref settles well inside the row.
+copy the rail falls from 1.475 to 1.321 V at tt, from 1.581 to 1.419 V at ss and from 1.259 to
+1.173 V at ff, and is back at or above its level at ref_ok within 2 us. The dip is largest on the
+step copy, which starts on the -15 dBm fit and reaches ref_ok while still rising fast: 1.160 to
+0.929 V at tt, 1.269 to 1.011 V at ss and 1.001 to 0.748 V at ff (read from the same runs' saved
+waveforms). No copy needs a walk to reach its regulated level, so vref settles well inside the row.
 
-MAIN_TEXT
+The whole chain at ff, `signoff sim signoff/sagharvest.toml main --corner ff -j 1` on the schematic
+limiter and the extracted core (run z_main_ff), closes the switch 4.415 us after RF on (t_on_us),
+against 17.3 us before, with ref_ok at 1.04 us, pg at 4.25 us and a rail peak of 1.228 V. main was
+not run at tt or ss.
 
 ## 3 Failures
 
@@ -83,7 +107,18 @@ the plate. The gate stayed down, but the plate's charge came from the rail all t
 rail fell from 1.476 to 1.195 V on the -10 dBm copy at tt, more than without the hold (1.380 V).
 The gate then had to rise by a threshold, and the rail ended at 1.72 V.
 
-### 3.5 Operating point of chain_settle at ss
+### 3.5 Gate left high on a held rail
+
+With one diode unit and no bleed, the iq bench, whose rail is held at 1.2 V by a source, gave
+2266.5 nA at tt against 200 nA (iq, `signoff sim signoff/sagharvest.toml iq --corner tt`). ref_ok
+came while the plate still lagged the rail by 0.84 V, the kick left the gate at 0.51 V after the
+edge hold, and with the rail held the shunt went on carrying some 2 uA. A bleed through the edge
+diode whenever the rail is below the limit, with no current limit, gave 193.8 nA, but in
+chain_settle at tt the 0 dBm copy's rail then followed vref's early overshoot (0.62 to 0.65 V
+between 0.5 and 1 us) up to 2.361 V. Three diode units and a bleed of one I_unit gave 187.8 nA and
+a chain rail peak of 1.656 V at tt.
+
+### 3.6 Operating point of chain_settle at ss
 
 With the new limiter the operating point at zero current stopped at ss with "2.02789e+182, 2 out of
 range for ^" from a resistor body model. Every node starts at 0 V in the bench, so the transient now
