@@ -47,7 +47,8 @@ xcokb    vdd    okb    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * The lead switch closes at okb, and the holds let go shortly after, at okh.
 * The clamp stays enabled, and the edge hold below takes the gate, until
-* okbb rises some 0.3 us after okb. Both fall at once when ref_ok falls.
+* okbb rises some 0.3 us after okb. okh and okbb return at once when ref_ok
+* falls.
 xokhbp   okhb   okb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
 xokhbn   okhb   okb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xcokhb   okhb   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -137,8 +138,8 @@ xpofff   pf     ref_ok vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12
 * --------------------------------------------------------------------------
 
 * Every device of the pair is a 1/1 unit. Each input is four units in
-* series beside seven twins in parallel, so it carries
-* about 1/26 of its side (0.32 of 8.1 nA at the onset at tt).
+* series beside seven twins in parallel, so it carries about 1/26 of its
+* side (0.32 of 8.1 nA at the onset at tt).
 xin101   n3     tap    in1_1  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin102   in1_1  tap    in1_2  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xin103   in1_2  tap    in1_3  vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -230,9 +231,8 @@ xcdet    s0    det    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xtrip    trip  det    vss   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.15 ad=9.28  as=9.28  pd=64.58 ps=64.58
 xtload   trip  vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* Gate pull-up, three in series. The top device is off while ref_ok is high
-* and long, so that at ff and 70 C the stack leaks little into the gate
-* once ref_ok is high.
+* Gate pull-up, three in series. The top device is off from okbb on and
+* long, so that at ff and 70 C the stack leaks little into the gate.
 xpen     pen    okbb   vdd    vdd  sky130_fd_pr__pfet_01v8 w=48   l=0.5  ad=13.92 as=13.92 pd=96.58 ps=96.58
 xpsw     pmid   trip   pen    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 xpull    gate   trip   pmid   vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58

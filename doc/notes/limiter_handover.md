@@ -126,6 +126,17 @@ runs with uic, as lim_dc does.
 
 ## 4 Open points
 
+clamp_step, `signoff sim signoff/sagharvest.toml clamp_step --corner tt,ss,ff -j 1` (run z_cl,
+schematic), gives a rail peak of 1.778, 1.944 and 1.577 V at tt, ss and ff, so clamp_peak misses at
+ss (1.867 V before), and a pre-ok shunt current of 0.035, 0.035 and 259.7 uA, so clamp_gating,
+already missed at ff, is worse there (147 uA before). A scratch rerun of the ss deck with the 1 mA
+copy's nodes saved shows the hand-over at 0.47 us with the clamp holding 1.865 V: the lead switch's
+charge dips the rail to 1.825 V, the clamp lets go of the gate, and the rail overshoots to 1.943 V
+at 0.61 us, during the edge hold, before it settles at 1.88 V, the clamp's level, which the loop
+then keeps. The same lack of a fast over-limit path makes lim_dc_rail miss at ss (limiter_loop.md,
+section 6). The cause of the higher pre-ok current at ff was not run down.
+
+
 The dip at the hand-over is the lead capacitor's charge sharing with a plate that lags the rail,
 because the keeper conducts little while the rail rises fast. A rail that rises slowly reaches
 ref_ok with the plate at the rail and does not dip. With 1 uF of storage the edge hold leaves the

@@ -85,22 +85,39 @@ the schematic, each corner from its own run log (runs z_lim_tt, z_lim_ss and z_l
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pm_deg (limit 45) | 59.8 | 58.2 | FF_PM |
-| pm_loop_dc, loop gain at DC at the worst point | 804 | 816 | FF_DC |
-| worst point: rail capacitance, shunt current | 5 pF, 1 mA | 5 pF, 1 mA | FF_AT |
-| crossover at the worst point | 200 MHz | 192 MHz | FF_FC |
-| loop_dc_min, lowest over the grid | 27.9 | 42.1 | FF_MIN |
-| grid points with a crossing, of 238 | 238 | 238 | FF_PTS |
-| ishunt_min_ua, lowest grid point reached | 0.050 | 0.050 | FF_IMIN |
-| limiter_iq_na at a 1.2 V rail (limit 30 at tt) | 1.76 | 1.34 | FF_IQ |
-| limiter_i1v6_na at a 1.6 V rail | 2.03 | 13172 | FF_I16 |
-| vrail_onset_v, 100 uA in the limiter | 1.646 | 1.672 | FF_ON |
+| pm_deg (limit 45) | 59.8 | 58.2 | 62.0 |
+| pm_loop_dc, loop gain at DC at the worst point | 804 | 816 | 776 |
+| worst point: rail capacitance, shunt current | 5 pF, 1 mA | 5 pF, 1 mA | 5 pF, 1 mA |
+| crossover at the worst point | 200 MHz | 192 MHz | 205 MHz |
+| loop_dc_min, lowest over the grid | 27.9 | 42.1 | 0.0062 |
+| grid points with a crossing, of 238 | 238 | 238 | 204 |
+| ishunt_min_ua, lowest grid point reached | 0.050 | 0.050 | 0.024 |
+| limiter_iq_na at a 1.2 V rail (limit 30 at tt) | 1.76 | 1.34 | 12.0 |
+| limiter_i1v6_na at a 1.6 V rail | 2.03 | 13172 | 23.3 |
+| vrail_onset_v, 100 uA in the limiter | 1.646 | 1.672 | 1.622 |
 
 The row holds at every corner, and the design aim of 60 degrees is missed by 0.2 degrees at tt
 and 1.8 degrees at ss, at the top of the current range with the smallest rail capacitance. At ss
 the held 1.6 V rail, 72 mV below that corner's onset, draws 13.2 uA in the operating point,
 against 1.42 nA in the ss run of the cell before the below-limit detector. The cause was not run
 down; no row reads this figure.
+
+At ff the two lowest shunt-current rows of the grid have no crossing: the lowest point ended at
+0.024 uA instead of 0.05 uA, and the loop gain at DC there is 0.0062. It is positive, so the bench
+prints its margin, but the loop hardly regulates there. The likely cause, not confirmed by a run,
+is the below-limit bleed of one I_unit (limiter_handover.md), which at ff and 70 C engages at
+these points and outweighs the OTA's floor of some 0.2 nA of tail. Before the bleed the same grid
+at ff reached 0.032 uA with a loop gain at DC of 0.74.
+
+### 4.1 Load step at 0 dBm
+
+A scratch deck (raw ngspice, the kit header and cells that `signoff sim` wrote for the final cell,
+tt) puts the reference, divider and limiter on the 0 dBm Norton fit (114 uA, 175 kOhm) with 5 pF,
+the worst capacitance of the grid, and 1 MOhm on the rail, and steps a 5 uA load on at 2 us from
+the operating point. The rail falls from 1.64586 V to 1.64308 V, 90 % of the way within 10 ns and
+all of it within 20 ns, with no overshoot or ringing in the 200 ns after the step. The 2.8 mV is the
+lead path's own droop, which the integral then takes back over milliseconds. The step was not run
+at ss or ff or with 1 uF.
 
 ## 5 Earlier attempts
 
@@ -257,3 +274,12 @@ corner read from its own run logs.
 | ff | 1.723 V | 29 |
 
 The row runs at tt in CI, and holds at every sample of the three corners.
+
+With the present loop and hand-over, `signoff sim signoff/sagharvest.toml lim_dc --corner tt,ss,ff
+--samples 30 -j 1` (run z_dc, schematic) gives a highest rail of 1.825 V at tt, 1.977 V at ss and
+1.607 V at ff, each read from its corner's own line of the run, and the row misses at ss in 24 of
+the 30 samples (worst sample 6). After the hand-over the rail stays near the coarse clamp's level,
+1.89 to 1.98 V at ss, because the loop's integral needs milliseconds and the over-limit pull-up of
+the earlier cut is gone. A fast path that pulls the gate up once the rail is some percent above
+the limit, or a clamp level below 1.85 V at ss, is needed; neither was tried.
+
