@@ -37,7 +37,7 @@ cwire_tap tap   bot     5f
 .csparam alaw = {alaw}
 
 * The loop is broken at the shunt gate, the one node that the tap, the
-* reference's own rail dependence and the lead path all pass through: the
+* reference's own rail dependence and the lead path all pass through. The
 * limiter's gate drive and its shunt are instantiated apart, with the
 * injection between them.
 
@@ -65,7 +65,6 @@ vprobe   gatedi  gatesi  dc 0
 iinj     0       gatesi  dc 0 ac 1
 
 .nodeset v(railv)=1.65 v(raili)=1.65 v(tapv)=0.485 v(tapi)=0.485
-
 
 .control
 save v(gatedv) v(gatesv) v(railv) i(vprobe) i(vlimv)
