@@ -142,3 +142,11 @@ because the keeper conducts little while the rail rises fast. A rail that rises 
 ref_ok with the plate at the rail and does not dip. With 1 uF of storage the edge hold leaves the
 gate far below the source current's level, because the lead current is small, and by the analysis the rail
 rises some 0.2 to 0.3 V above its level at the hand-over before the lead path holds it. No bench runs the chain with 1 uF.
+
+An over-limit pull-up was tried on a copy of the tree and not kept: three of the vref-side twins
+compared with 1.5 times three of the tap-side twins drive a 0.42/0.5 lvt NMOS follower from a
+0.42/4 PMOS into the gate, as in the earlier cut. `signoff sim` on that copy gave a clamp_step peak
+of 1.944 V at ss, unchanged, because the overshoot comes during the edge hold, and a lim_dc rail of
+1.829 to 1.913 V over 30 samples at ss, 3 of them above 1.9 V (worst sample 5). lim_loop was not
+run on it.
+
