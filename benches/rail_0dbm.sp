@@ -55,8 +55,8 @@ rbalance  vrail  0      {rnorton}
 * Balance of the limiter loop
 * --------------------------------------------------------------------------
 
-* The lead capacitor charges through the OTA's 50 pA over milliseconds, so
-* the transient starts from the state that the limiter's own loop reaches
+* The lead capacitor charges through the OTA's few nanoamperes over
+* milliseconds, so the transient starts from the state that the limiter's own loop reaches
 * on the Norton source with the RF off, 300 ms after a power-up from 0 V.
 * An operating point does not serve: at ss every stepping fails and the
 * transient operating point that ngspice falls back on leaves the reference
@@ -67,15 +67,15 @@ set noaskquit
 let balanced = 0
 alterparam ton = 1
 reset
-save vrail vref t_lim ref_ok xlimiter.gate xlimiter.lead xlimiter.top
+save vrail vref t_lim ref_ok xlimiter.gate xlimiter.xdrive.lead xlimiter.xdrive.top
 tran 1u 300m 0 20u uic
 meas tran rail_early find v(vrail) at=200m
 delete all
 let last           = length(time) - 1
 let rail_balance   = v(vrail)[last]
 let gate_balance   = v(xlimiter.gate)[last]
-let lead_balance   = v(xlimiter.lead)[last]
-let top_balance    = v(xlimiter.top)[last]
+let lead_balance   = v(xlimiter.xdrive.lead)[last]
+let top_balance    = v(xlimiter.xdrive.top)[last]
 let balance_err_mv = 1000*(v(t_lim)[last] - v(vref)[last])
 let ok_level       = v(ref_ok)[last]/rail_balance
 let lead_drop_mv   = 1000*abs(top_balance - rail_balance) + 1000*abs(gate_balance - lead_balance)
@@ -107,7 +107,7 @@ setplot const
 * --------------------------------------------------------------------------
 * Limiter start state
 * --------------------------------------------------------------------------
-.ic v(xlimiter.gate)={vgate} v(xlimiter.lead)={vlead} v(xlimiter.top)={vtop}
+.ic v(xlimiter.gate)={vgate} v(xlimiter.xdrive.lead)={vlead} v(xlimiter.xdrive.top)={vtop}
 
 * --------------------------------------------------------------------------
 * Bench-only lead servo
