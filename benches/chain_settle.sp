@@ -6,6 +6,7 @@
 .include ../cells/ref_beta.spice
 .include ../cells/divider.spice
 .include ../cells/limiter.spice
+.include ../cells/clamp_detect.spice
 .include ../cells/pgcomp.spice
 .include ../cells/loadsw.spice
 

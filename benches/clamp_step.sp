@@ -5,6 +5,7 @@
 
 .include ../cells/ref_beta.spice
 .include ../cells/limiter.spice
+.include ../cells/clamp_detect.spice
 
 * --------------------------------------------------------------------------
 * Divider stand-in, t_lim at 10/34 of the rail, 31 MOhm of res_xhigh_po
@@ -57,10 +58,52 @@ bdrain   repd   0      v=v(railr)
 vrep     repd   repd2  0
 xrep     repd2  repg   0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-.ic v(rail1)=0 v(rail2)=0 v(rail3)=0 v(railr)=0
+* --------------------------------------------------------------------------
+* Level copy: rail ramp past the level, 2.2 V in 5 us, ref_ok held low
+* --------------------------------------------------------------------------
+
+* The rail at which the clamp takes hold on a slow edge must sit between the
+* gating ramp's 1.5 V and the 1.9 V limit, where the fast edges do not reach.
+vramph   supplyh 0     pwl(0 0 100n 0 5.1u 2.2)
+rsourceh supplyh railh 1k
+cloadh   railh  0      5p
+xrefh    railh  0      vrefh nbiash okh   ref_beta
+cwire_okh okh   0      3f
+rheldh   okheldh 0     1k
+xduth    railh  0      vrefh taph nbiash okheldh limiter
+xdivh    railh  taph   0     tapstring
+bgateh   repgh  0      v=v(xduth.gate)
+bdrainh  repdh  0      v=v(railh)
+vreph    repdh  repdh2 0
+xreph    repdh2 repgh  0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* --------------------------------------------------------------------------
+* Detector alone on a held rail, for its current below the level
+* --------------------------------------------------------------------------
+
+* The tag charges its store from a few microamperes at 0.7 to 1 V with
+* ref_ok low, so the detector's own draw there is printed.
+vdet     raild  0      0
+xdet     raild  0      raild tripd clamp_detect
+
+.ic v(rail1)=0 v(rail2)=0 v(rail3)=0 v(railr)=0 v(railh)=0
 
 .control
-save v(rail1) v(rail2) v(rail3) v(ok3) v(xstep1.xdut.gate) v(xstep2.xdut.gate) v(xstep3.xdut.gate) v(railr) i(vrep)
+save v(rail1) v(rail2) v(rail3) v(ok3) v(xstep1.xdut.gate) v(xstep2.xdut.gate) v(xstep3.xdut.gate) v(railr) i(vrep) v(railh) i(vreph) v(raild) i(vdet)
+
+* ------------------------------------------------------------------------
+* Detector current against the rail, en high
+* ------------------------------------------------------------------------
+dc vdet 0.6 1.4 0.01
+let idet = -i(vdet)
+meas dc idet07 find idet at=0.7
+meas dc idet10 find idet at=1.0
+meas dc idet13 find idet at=1.3
+let idet_0v7_na = 1e9*idet07
+let idet_1v0_na = 1e9*idet10
+let idet_1v3_na = 1e9*idet13
+print idet_0v7_na idet_1v0_na idet_1v3_na
+
 tran 0.5n 6u 0 0.5n uic
 
 * ------------------------------------------------------------------------
@@ -114,5 +157,17 @@ let vramp_peak_v = vecmax(v(railr))
 print vrail_peak_v vrail_final_v shunt_vgs_max_v shunt_vds_max_v
 print peak1 peak2 peak3 t_ref_ok_us
 print ishunt_pre_ok_ua vramp_peak_v
+
+* ------------------------------------------------------------------------
+* Clamp level on the slow ramp, and act time on the 1 mA edge
+* ------------------------------------------------------------------------
+meas tran vclamp_hold_v find v(railh) when i(vreph)=10e-6 cross=1
+
+* from the 1 mA rail passing 1 V to the shunt gate passing 0.5 V
+meas tran tr1v when v(rail3)=1 rise=1
+meas tran tg05 when v(xstep3.xdut.gate)=0.5 rise=1
+let t_act_ns = 1e9*(tg05 - tr1v)
+
+print vclamp_hold_v t_act_ns
 .endc
 .end

@@ -6,6 +6,7 @@
 .include ../cells/ref_beta.spice
 .include ../cells/divider.spice
 .include ../cells/limiter.spice
+.include ../cells/clamp_detect.spice
 
 * --------------------------------------------------------------------------
 * Rail fed by 1 mA after a 10 us ramp, 10 pF on the rail

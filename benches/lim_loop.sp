@@ -5,6 +5,7 @@
 
 .include ../cells/ref_beta.spice
 .include ../cells/limiter.spice
+.include ../cells/clamp_detect.spice
 
 * --------------------------------------------------------------------------
 * Divider stand-in, t_lim at 10/34 of the rail, 31 MOhm of res_xhigh_po

@@ -10,6 +10,7 @@
 .include ../cells/ref_beta.spice
 .include ../cells/divider.spice
 .include ../cells/limiter.spice
+.include ../cells/clamp_detect.spice
 
 * --------------------------------------------------------------------------
 * Conditions

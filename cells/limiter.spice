@@ -135,18 +135,14 @@ xhold    gate  okb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12  
 xhstr1   gate  okb    hmid  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xhstr2   hmid  trip   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* level detector, powered only while ref_ok is low
-xcsw     s0    okbb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xcs1     s1    s1     s0    s0   sky130_fd_pr__pfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
-xcs2     s1    s1     det   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.5  ad=9.28  as=9.28  pd=64.58 ps=64.58
-xrdet    det   vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=1350
+* Level detector, powered while okb is high (ref_ok low). Its level comes
+* from a threshold difference, and a fast path takes steep edges.
+xdetect  vdd   vss    okb   fire clamp_detect
 
-* speed-up, 20 fF against the 10 MOhm sink
-xcdet    s0    det    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-
-* trip stage
-xtrip    trip  det    vss   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.15 ad=9.28  as=9.28  pd=64.58 ps=64.58
-xtload   trip  vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.12  as=0.12  pd=1.42  ps=1.42
+* Trip stage, ratioed so that the pull-up follows fire in proportion. A
+* CMOS inverter here made the clamp bang-bang and let the rail relax.
+xtrip    trip  fire   vss   vss  sky130_fd_pr__nfet_01v8 w=32   l=0.15 ad=9.28  as=9.28  pd=64.58 ps=64.58
+xtload   trip  vss    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * Gate pull-up, three in series. The top device is off while ref_ok is high
 * and long, so that at ff and 70 C the stack leaks less than the OTA's
@@ -167,10 +163,9 @@ cwire_n3    n3    vss  2f
 cwire_dmp   dmp   vss  2f
 cwire_okb   okb   vss  3f
 cwire_okbb  okbb  vss  3f
-cwire_det   det   vss  3f
+cwire_fire  fire  vss  3f
 cwire_trip  trip  vss  3f
 cwire_pb    pb    vss  2f
-cwire_s0    s0    vss  3f
 cwire_pen   pen   vss  5f
 cwire_lead  lead  vss  2f
 cwire_hmid  hmid  vss  2f

@@ -9,6 +9,7 @@
 .include ref_beta.spice
 .include divider.spice
 .include limiter.spice
+.include clamp_detect.spice
 .include pgcomp.spice
 .include loadsw.spice
 
