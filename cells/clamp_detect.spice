@@ -8,15 +8,16 @@
 * Divider
 * --------------------------------------------------------------------------
 
-* 25 MOhm of res_xhigh_po, so about 40 nA at a 1 V rail. The level is
-* 0.112 V (threshold difference) over the middle leg's share, about 1.7 V.
+* 25 MOhm of res_xhigh_po, to keep the draw at a low rail in tens of
+* nanoamperes. The level is the threshold difference over the middle leg's
+* share of the rail.
 xrtop    vdd   hi     vss   sky130_fd_pr__res_xhigh_po w=0.35 l=2850
 xrmid    hi    lo     vss   sky130_fd_pr__res_xhigh_po w=0.35 l=295
 xrbot    lo    foot   vss   sky130_fd_pr__res_xhigh_po w=0.35 l=1250
 
 * Capacitors across the legs, with the pair's gates, hold the tap ratio on
-* fast edges. They were tuned on a 200 V/us edge, where the middle leg
-* carries about 0.069 of the rail against 0.067 at DC.
+* fast edges. Their values were set on a 200 V/us edge, and the lo tap then
+* leads its DC share slightly, which speeds the pair up.
 xctop    vdd   hi     sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 xcmid    hi    lo     sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
 xcbot    lo    foot   sky130_fd_pr__cap_mim_m3_1 w=1    l=1
@@ -29,8 +30,8 @@ xfoot    foot  en     vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.
 * --------------------------------------------------------------------------
 
 * Same W and L, so the currents balance where hi less lo equals the
-* threshold difference. At L = 2 um that difference is 0.109 to 0.115 V
-* over tt, ss and ff.
+* threshold difference. L is 2 um because the difference is flat over the
+* corners only at that length or more.
 xstd     mir   hi     foot  vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xlvt     cmp   lo     foot  vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
@@ -52,14 +53,16 @@ xnp2     xb    en     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.
 xnn1     xb    cmp    nmid  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 xnn2     nmid  en     vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 
-* level injection, some microamperes into the sink above the level
+* Level injection into the sink. Long, so that a comparator still high
+* after the rail has collapsed lifts trip little at a low rail.
 xinj     trip  xb     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=2    ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* Edge path. 26 fF into 7.4 MOhm lifts trip by about 0.3 V on the 1.5 V/us
-* gating ramp and by a share of the edge on steep ones, so the clamp acts in
-* proportion to the slew before the comparator has decided. A stronger edge
-* path that switched the pull-up fully made the rail collapse to 0.9 V and
-* rebound past 1.9 V.
+* Edge path. 26 fF into 7.4 MOhm lifts trip in proportion to the slew,
+* and on steep edges by a share of the edge, so the clamp acts before the
+* comparator has decided. The product of the two is held small enough that
+* the 1.5 V/us gating ramp leaves trip under the trip stage's threshold.
+* An edge path through logic switched the pull-up fully, and the rail fell
+* to 0.9 V and rebounded past 1.9 V.
 xcsu     vdd   trip   sky130_fd_pr__cap_mim_m3_1 w=3.6  l=3.6
 xrsink   trip  vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=1300
 

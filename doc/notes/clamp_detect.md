@@ -1,0 +1,111 @@
+# Coarse clamp detector
+
+## 1 Design
+
+cells/clamp_detect.spice holds the level detector of the limiter's coarse clamp. It works while
+ref_ok is low and drives the existing gate pull-up (xpen, xpsw, xpull) through the limiter's trip
+stage. The table gives its ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | the rail |
+| vss | supply | ground |
+| en | in | high while ref_ok is low (the limiter's okb) |
+| trip | out | low below the level and while en is low, rising towards vdd above it |
+
+The level comes from a threshold difference. A 25 MOhm res_xhigh_po divider puts two taps on the
+gates of a standard-threshold and a low-threshold NMOS of the same size (2/2 um), whose currents
+are compared by a PMOS mirror. The currents balance where the tap difference equals the
+difference of the two thresholds, which is flat over the corners at L of 2 um or more. MIM
+capacitors across the divider legs keep the tap ratio on fast edges. The comparator output and en
+feed a NAND, and a long PMOS on its output injects current into trip above the level.
+
+The comparator alone is too slow for a steep edge, because its input is only some 7% of the rail.
+A 26 fF capacitor from the rail into trip, against a 7.4 MOhm sink, therefore lifts trip in
+proportion to the rail's slew. trip drives a wide NMOS against a weak PMOS load in the limiter
+(xtrip 32/0.15 um, xtload 0.42/4 um), so the pull-up follows trip in proportion, as in the first
+cut's detector. The edge path acts on every steep edge, and the comparator sets the level on slow
+ones. A footer on en removes the divider's and the pair's current once ref_ok is high, and an
+inverter on en holds trip low.
+
+en is the limiter's okb. okbb follows ref_ok and is high while ref_ok is high, so it cannot serve
+as an enable that is high while ref_ok is low.
+
+## 2 Figures
+
+The table gives clamp_step from `signoff sim signoff/sagharvest.toml clamp_step --corner C` and,
+for the four range crossings, `signoff sim benches/crossings.toml clamp_step --corner C --samples
+0`, each read from that corner's own run log. The limiter and ref_beta are schematic.
+
+| Figure | Limit | tt | ss | ff | ss_high | ff_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|---|
+| vrail_peak_v (V) | at most 1.9 | 1.777 | 1.773 | 1.759 | 1.773 | 1.759 | 1.818 | 1.508 |
+| ishunt_pre_ok_ua (uA) | at most 1 | 0.032 | 0.035 | 0.036 | 0.035 | 0.036 | 0.035 | 0.036 |
+| vclamp_hold_v (V) | | 1.730 | 1.713 | 1.753 | 1.713 | 1.753 | 1.730 | 1.732 |
+| t_act_ns (ns) | | 3.44 | 4.12 | 2.52 | 4.12 | 2.52 | 4.52 | 2.25 |
+| idet_0v7_na (nA) | | 21.7 | 18.8 | 27.3 | 18.8 | 27.3 | 25.4 | 20.6 |
+| idet_1v0_na (nA) | | 33.4 | 27.3 | 52.1 | 27.3 | 52.1 | 36.8 | 42.7 |
+| idet_1v3_na (nA) | | 77.7 | 45.3 | 195 | 45.3 | 195 | 57.7 | 183 |
+| vrail_final_v (V) | | 1.149 | 1.106 | 1.361 | 1.106 | 1.361 | 1.079 | 1.125 |
+
+vclamp_hold_v is the rail at which the shunt passes 10 uA on a ramp to 2.2 V in 5 us with ref_ok
+held low, so it is the comparator's level. t_act_ns runs from the 1 mA copy's rail passing 1 V to
+the shunt gate passing 0.5 V. idet is the detector's own current with en high, from a DC sweep of
+a bare instance. ss_high and ff_low give the same figures as ss and ff, because clamp_step holds
+no rail with a source. The first cut gave 1.647, 1.867 and 1.438 V of peak and 0.034, 0.035 and
+147 uA before ref_ok at tt, ss and ff, and 2.007 V of peak at ss_passives_low.
+
+The other benches that hold the limiter gave the following, from `signoff sim
+signoff/sagharvest.toml BENCH --corner C` (rail_step on the extracted core with `-j 1`, the rest
+on schematic netlists).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| rail_step vrail_peak_v (V) | at most 1.9 | not run | 1.794 | not run |
+| chain_settle vrail_peak_v (V) | at most 1.9 | 1.766 | 1.764 | 1.757 |
+| chain_settle vref_err_pct (%) | at most 2 | 1.56 | 2.25 | 2.19 |
+| chain_settle step_peak_v (V) | at most 1.9 | 1.318 | 1.497 | 1.049 |
+| chain_settle t_on_0dbm_us (us) | | 7.51 | 9.98 | 3.27 |
+| chain_settle t_on_m10_us (us) | | 4.32 | 4.08 | 8.43 |
+| lim_loop limiter_iq_na (nA) | at most 30 | 19.14 | not run | not run |
+| iq iq_na at 1.2 V (nA) | at most 200 | 160.1 | not run | not run |
+
+rail_step at ss gave 1.774, 1.774 and 1.794 V from standby, -30 dBm and -15 dBm and 1.769 V with
+10 pF of storage, against 1.921 V before. The same chain_settle command on the first cut's
+limiter (commit d08f063) gave a rail peak of 1.665, 1.879 and 1.613 V, a vref error of 1.59, 2.28
+and 2.02%, and t_on_0dbm_us of 3.04, 3.16 and 4.48 us at tt, ss and ff.
+
+## 3 Failure: a logic-level fast path
+
+The first version OR-ed a digital fast path into trip. An NMOS pair gated by a dV/dt node and by
+a capacitive half of the rail pulled a node low, and a NAND gave trip. With a 0.42/2 um standard
+PMOS as that node's load, the load was off below about 0.7 V of rail, trip followed the rail, and
+`signoff sim signoff/sagharvest.toml clamp_step --corner ff` gave 104 uA before ref_ok and a peak
+of 1.935 V. A low-threshold load removed the gating miss (0.029 uA at ff), but the same command
+gave a peak of 2.021 V at ff and 2.018 V at ss.
+
+A saved scratch run of the 1 mA copy at ff showed why. Each firing switched the pull-up fully,
+the shunt gate reached 0.9 to 1.35 V, and the rail fell from about 1.5 V to 0.8 to 1.0 V within
+some nanoseconds. The strong hold then dumped the gate, and the rail climbed again at the
+source's full slew. The clamp ran as a relaxation oscillator, and after a few cycles the comparator output,
+which had been charged during an event, stayed high at a 0.9 V rail, where the pair carries only
+nanoamperes. A 2/0.15 um pull-up in place of 8/0.15 gave 1.994 V at ss and 1.982 V at ff, and a
+faster bleed of the half-rail node gave 1.956 V at ss and 1.998 V at ff (signoff sim, schematic).
+
+The fix is the proportional edge path of section 1. The logic and its fast path were removed, the
+pull-up is again 8/0.15 um, and the limiter's trip stage is a ratioed NMOS and PMOS instead of an
+inverter.
+
+## 4 Open points
+
+After the first steep edge the clamp holds the shunt gate near 0.8 V while the edge path's node
+decays, so the rail sits near 1.0 to 1.4 V until ref_ok instead of at the comparator's level.
+The final rail of clamp_step is therefore lower than the first cut's 1.614 and 1.717 V at tt and
+ss, and chain_settle's 0 dBm copy closes the switch later at tt and ss. The chain_vref_settle row
+still misses at ss and now also at ff. In scratch runs, a stronger trip load or a smaller xtrip
+lowered the held rail further and raised the peak, and a larger edge capacitor on a smaller sink
+raised the peak at ff to 1.97 V. A held rail at the level needs the comparator to act within a
+few nanoseconds, which its 7% share of the rail does not allow at these currents.
+
+No mismatch samples were run. rail_step was run at ss alone, and main, rail_0dbm at tt and ff,
+lim_dc and ref benches were not rerun with this limiter.
