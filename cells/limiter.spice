@@ -136,7 +136,8 @@ xhstr1   gate  okb    hmid  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  
 xhstr2   hmid  trip   vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Level detector, powered while okb is high (ref_ok low). Its level comes
-* from a threshold difference, and a fast path takes steep edges.
+* from a threshold difference, and an edge path acts on steep edges. okbb
+* cannot serve as its enable, because it follows ref_ok.
 xdetect  vdd   vss    okb   fire clamp_detect
 
 * Trip stage, ratioed so that the pull-up follows fire in proportion. A

@@ -238,7 +238,7 @@ standard and a low-threshold NMOS threshold, and a capacitor from the rail into 
 7.4 MOhm sink, gives the proportional action on steep edges that the speed-up capacitor gave
 before. The pull-up devices are unchanged, and the trip stage keeps its 32/0.15 um NMOS with a
 0.42/4 um load in place of 0.42/8 um. clamp_step from `signoff sim signoff/sagharvest.toml
-clamp_step --corner tt,ss,ff` (one corner a call, schematic) gives a peak of 1.777, 1.773 and
+clamp_step --corner C` (schematic) gives a peak of 1.777, 1.773 and
 1.759 V and a pre-ok shunt current of 0.032, 0.035 and 0.036 uA, so clamp_gating is met at ff.
 The clamp takes hold at 1.730, 1.713 and 1.753 V on a slow ramp with ref_ok held low. At the four
 range crossings the peak is at most 1.818 V (ss_passives_low) and the pre-ok current at most
