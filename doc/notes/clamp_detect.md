@@ -107,5 +107,10 @@ lowered the held rail further and raised the peak, and a larger edge capacitor o
 raised the peak at ff to 1.97 V. A held rail at the level needs the comparator to act within a
 few nanoseconds, which its 7% share of the rail does not allow at these currents.
 
+`python3 scripts/area_estimate.py clamp_detect` estimates the cell at 5186 um², of which the
+res_xhigh_po divider and sink are 1993 um² of drawn body. The script stops at the limiter's
+xdetect line, because it has no area rule for a subcircuit instance, and its default block list
+does not name clamp_detect.
+
 No mismatch samples were run. rail_step was run at ss alone, and main, rail_0dbm at tt and ff,
 lim_dc and ref benches were not rerun with this limiter.
