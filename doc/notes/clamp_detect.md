@@ -56,8 +56,8 @@ no rail with a source. The first cut gave 1.647, 1.867 and 1.438 V of peak and 0
 147 uA before ref_ok at tt, ss and ff, and 2.007 V of peak at ss_passives_low.
 
 The other benches that hold the limiter gave the following, from `signoff sim
-signoff/sagharvest.toml BENCH --corner C` (rail_step on the extracted core with `-j 1`, the rest
-on schematic netlists).
+signoff/sagharvest.toml BENCH --corner C` (rail_step with `-j 1`). main, rail_0dbm and rail_step
+simulate the extracted core, and every control block is schematic.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -67,10 +67,15 @@ on schematic netlists).
 | chain_settle step_peak_v (V) | at most 1.9 | 1.318 | 1.497 | 1.049 |
 | chain_settle t_on_0dbm_us (us) | | 7.51 | 9.98 | 3.27 |
 | chain_settle t_on_m10_us (us) | | 4.32 | 4.08 | 8.43 |
+| main t_on_us (us) | at most 21 | 5.34 | 4.83 | 16.05 |
+| main vrail_peak_v (V) | at most 1.9 | 1.440 | 1.539 | 1.239 |
+| rail_0dbm vrail_max_v (V) | at most 1.9 | not run | 1.679 | not run |
 | lim_loop limiter_iq_na (nA) | at most 30 | 19.14 | not run | not run |
 | iq iq_na at 1.2 V (nA) | at most 200 | 160.1 | not run | not run |
 
-rail_step at ss gave 1.774, 1.774 and 1.794 V from standby, -30 dBm and -15 dBm and 1.769 V with
+main on the first cut gave 5.39, 4.82 and 17.32 us and a rail peak of 1.44, 1.54 and 1.23 V at tt,
+ss and ff in the sign-off run of commit ad3a03d, so the whole chain at -10 dBm is unchanged at tt
+and ss and closes the switch 1.3 us earlier at ff. rail_step at ss gave 1.774, 1.774 and 1.794 V from standby, -30 dBm and -15 dBm and 1.769 V with
 10 pF of storage, against 1.921 V before. The same chain_settle command on the first cut's
 limiter (commit d08f063) gave a rail peak of 1.665, 1.879 and 1.613 V, a vref error of 1.59, 2.28
 and 2.02%, and t_on_0dbm_us of 3.04, 3.16 and 4.48 us at tt, ss and ff.
@@ -112,5 +117,5 @@ res_xhigh_po divider and sink are 1993 um² of drawn body. The script stops at t
 xdetect line, because it has no area rule for a subcircuit instance, and its default block list
 does not name clamp_detect.
 
-No mismatch samples were run. rail_step was run at ss alone, and main, rail_0dbm at tt and ff,
-lim_dc and ref benches were not rerun with this limiter.
+No mismatch samples were run. rail_step and rail_0dbm were run at ss alone, and lim_dc, pg and
+ref benches were not rerun with this limiter.
