@@ -75,10 +75,11 @@ simulate the extracted core, and every control block is schematic.
 
 main on the first cut gave 5.39, 4.82 and 17.32 us and a rail peak of 1.44, 1.54 and 1.23 V at tt,
 ss and ff in the sign-off run of commit ad3a03d, so the whole chain at -10 dBm is unchanged at tt
-and ss and closes the switch 1.3 us earlier at ff. rail_step at ss gave 1.774, 1.774 and 1.794 V from standby, -30 dBm and -15 dBm and 1.769 V with
-10 pF of storage, against 1.921 V before. The same chain_settle command on the first cut's
-limiter (commit d08f063) gave a rail peak of 1.665, 1.879 and 1.613 V, a vref error of 1.59, 2.28
-and 2.02%, and t_on_0dbm_us of 3.04, 3.16 and 4.48 us at tt, ss and ff.
+and ss and closes the switch 1.3 us earlier at ff. rail_step at ss gave 1.774, 1.774 and 1.794 V
+from standby, -30 dBm and -15 dBm and 1.769 V with 10 pF of storage, against 1.921 V before. The
+same chain_settle command on the first cut's limiter (commit d08f063) gave a rail peak of 1.665,
+1.879 and 1.613 V, a vref error of 1.59, 2.28 and 2.02%, and t_on_0dbm_us of 3.04, 3.16 and 4.48 us
+at tt, ss and ff.
 
 ## 3 Failure: a logic-level fast path
 
