@@ -15,13 +15,13 @@ stage. The table gives its ports.
 
 The level comes from a threshold difference. A 25 MOhm res_xhigh_po divider puts two taps on the
 gates of a standard-threshold and a low-threshold NMOS of the same size (2/2 um), whose currents
-are compared by a PMOS mirror. The currents balance where the tap difference equals the
-difference of the two thresholds, which is flat over the corners at L of 2 um or more. MIM
-capacitors across the divider legs keep the tap ratio on fast edges. The comparator output and en
-feed a NAND, and a long PMOS on its output injects current into trip above the level.
+are compared by a PMOS mirror. The currents balance where the tap difference equals the difference
+of the two thresholds, which is flat over the corners at L of 2 um or more. MIM capacitors across
+the divider legs keep the tap ratio on fast edges. The comparator output and en feed a NAND, and a
+long PMOS on its output injects current into trip above the level.
 
-The comparator alone is too slow for a steep edge, because its input is only some 7% of the rail.
-A 26 fF capacitor from the rail into trip, against a 7.4 MOhm sink, therefore lifts trip in
+The comparator alone is too slow for a steep edge, because its input is only some 7% of the rail. A
+26 fF capacitor from the rail into trip, against a 7.4 MOhm sink, therefore lifts trip in
 proportion to the rail's slew. trip drives a wide NMOS against a weak PMOS load in the limiter
 (xtrip 32/0.15 um, xtload 0.42/4 um), so the pull-up follows trip in proportion, as in the first
 cut's detector. The edge path acts on every steep edge, and the comparator sets the level on slow
@@ -50,10 +50,10 @@ for the four range crossings, `signoff sim benches/crossings.toml clamp_step --c
 
 vclamp_hold_v is the rail at which the shunt passes 10 uA on a ramp to 2.2 V in 5 us with ref_ok
 held low, so it is the comparator's level. t_act_ns runs from the 1 mA copy's rail passing 1 V to
-the shunt gate passing 0.5 V. idet is the detector's own current with en high, from a DC sweep of
-a bare instance. ss_high and ff_low give the same figures as ss and ff, because clamp_step holds
-no rail with a source. The first cut gave 1.647, 1.867 and 1.438 V of peak and 0.034, 0.035 and
-147 uA before ref_ok at tt, ss and ff, and 2.007 V of peak at ss_passives_low.
+the shunt gate passing 0.5 V. idet is the detector's own current with en high, from a DC sweep of a
+bare instance. ss_high and ff_low give the same figures as ss and ff, because clamp_step holds no
+rail with a source. The first cut gave 1.647, 1.867 and 1.438 V of peak and 0.034, 0.035 and 147 uA
+before ref_ok at tt, ss and ff, and 2.007 V of peak at ss_passives_low.
 
 The other benches that hold the limiter gave the following, from `signoff sim
 signoff/sagharvest.toml BENCH --corner C` (rail_step with `-j 1`). main, rail_0dbm and rail_step
@@ -83,18 +83,18 @@ at tt, ss and ff.
 
 ## 3 Failure: a logic-level fast path
 
-The first version OR-ed a digital fast path into trip. An NMOS pair gated by a dV/dt node and by
-a capacitive half of the rail pulled a node low, and a NAND gave trip. With a 0.42/2 um standard
-PMOS as that node's load, the load was off below about 0.7 V of rail, trip followed the rail, and
+The first version OR-ed a digital fast path into trip. An NMOS pair gated by a dV/dt node and by a
+capacitive half of the rail pulled a node low, and a NAND gave trip. With a 0.42/2 um standard PMOS
+as that node's load, the load was off below about 0.7 V of rail, trip followed the rail, and
 `signoff sim signoff/sagharvest.toml clamp_step --corner ff` gave 104 uA before ref_ok and a peak
 of 1.935 V. A low-threshold load removed the gating miss (0.029 uA at ff), but the same command
 gave a peak of 2.021 V at ff and 2.018 V at ss.
 
-A saved scratch run of the 1 mA copy at ff showed why. Each firing switched the pull-up fully,
-the shunt gate reached 0.9 to 1.35 V, and the rail fell from about 1.5 V to 0.8 to 1.0 V within
-some nanoseconds. The strong hold then dumped the gate, and the rail climbed again at the
-source's full slew. The clamp ran as a relaxation oscillator, and after a few cycles the comparator output,
-which had been charged during an event, stayed high at a 0.9 V rail, where the pair carries only
+A saved scratch run of the 1 mA copy at ff showed why. Each firing switched the pull-up fully, the
+shunt gate reached 0.9 to 1.35 V, and the rail fell from about 1.5 V to 0.8 to 1.0 V within some
+nanoseconds. The strong hold then dumped the gate, and the rail climbed again at the source's full
+slew. The clamp ran as a relaxation oscillator, and after a few cycles the comparator output, which
+had been charged during an event, stayed high at a 0.9 V rail, where the pair carries only
 nanoamperes. A 2/0.15 um pull-up in place of 8/0.15 gave 1.994 V at ss and 1.982 V at ff, and a
 faster bleed of the half-rail node gave 1.956 V at ss and 1.998 V at ff (signoff sim, schematic).
 
@@ -105,18 +105,19 @@ inverter.
 ## 4 Open points
 
 After the first steep edge the clamp holds the shunt gate near 0.8 V while the edge path's node
-decays, so the rail sits near 1.0 to 1.4 V until ref_ok instead of at the comparator's level.
-The final rail of clamp_step is therefore lower than the first cut's 1.614 and 1.717 V at tt and
-ss, and chain_settle's 0 dBm copy closes the switch later at tt and ss. The chain_vref_settle row
-still misses at ss and ff, as it did with the first cut (2.28 and 2.02%). In scratch runs, a stronger trip load or a smaller xtrip
-lowered the held rail further and raised the peak, and a larger edge capacitor on a smaller sink
-raised the peak at ff to 1.97 V. A held rail at the level needs the comparator to act within a
-few nanoseconds, which its 7% share of the rail does not allow at these currents.
+decays, so the rail sits near 1.0 to 1.4 V until ref_ok instead of at the comparator's level. The
+final rail of clamp_step is therefore lower than the first cut's 1.614 and 1.717 V at tt and ss,
+and chain_settle's 0 dBm copy closes the switch later at tt and ss. The chain_vref_settle row still
+misses at ss and ff, as it did with the first cut (2.28 and 2.02%). In scratch runs, a stronger
+trip load or a smaller xtrip lowered the held rail further and raised the peak, and a larger edge
+capacitor on a smaller sink raised the peak at ff to 1.97 V. A held rail at the level needs the
+comparator to act within a few nanoseconds, which its 7% share of the rail does not allow at these
+currents.
 
 `python3 scripts/area_estimate.py clamp_detect` estimates the cell at 5186 um², of which the
-res_xhigh_po divider and sink are 1993 um² of drawn body. The script stops at the limiter's
-xdetect line, because it has no area rule for a subcircuit instance, and its default block list
-does not name clamp_detect.
+res_xhigh_po divider and sink are 1993 um² of drawn body. The script stops at the limiter's xdetect
+line, because it has no area rule for a subcircuit instance, and its default block list does not
+name clamp_detect.
 
-No mismatch samples were run. rail_step and rail_0dbm were run at ss alone, and lim_dc, pg and
-ref benches were not rerun with this limiter.
+No mismatch samples were run. rail_step and rail_0dbm were run at ss alone, and lim_dc, pg and ref
+benches were not rerun with this limiter.
