@@ -233,14 +233,14 @@ third sections conclude.
 ## Fifth attempt: a process-tracking detector
 
 The diode stack, its speed-up capacitor and its trip stage are replaced by the clamp_detect cell
-(doc/notes/clamp_detect.md). Its comparator sets the level from the difference between a
-standard and a low-threshold NMOS threshold, and a capacitor from the rail into its output, against a
-7.4 MOhm sink, gives the proportional action on steep edges that the speed-up capacitor gave
-before. The pull-up devices are unchanged, and the trip stage keeps its 32/0.15 um NMOS with a
-0.42/4 um load in place of 0.42/8 um. clamp_step from `signoff sim signoff/sagharvest.toml
-clamp_step --corner C` (schematic) gives a peak of 1.777, 1.773 and
-1.759 V and a pre-ok shunt current of 0.032, 0.035 and 0.036 uA, so clamp_gating is met at ff.
-The clamp takes hold at 1.730, 1.713 and 1.753 V on a slow ramp with ref_ok held low. At the four
-range crossings the peak is at most 1.818 V (ss_passives_low) and the pre-ok current at most
-0.036 uA. rail_step at ss gives 1.794 V. The price is a lower rail between the first edge and
-ref_ok, which slows the hand-over at 0 dBm at tt and ss.
+(doc/notes/clamp_detect.md). Its comparator sets the level from the difference between a standard
+and a low-threshold NMOS threshold, and a capacitor from the rail into its output, against a 7.4
+MOhm sink, gives the proportional action on steep edges that the speed-up capacitor gave before.
+The pull-up devices are unchanged, and the trip stage keeps its 32/0.15 um NMOS with a 0.42/4 um
+load in place of 0.42/8 um. clamp_step from `signoff sim signoff/sagharvest.toml clamp_step
+--corner C` (schematic) gives a peak of 1.777, 1.773 and 1.759 V and a pre-ok shunt current of
+0.032, 0.035 and 0.036 uA, so clamp_gating is met at ff. The clamp takes hold at 1.730, 1.713 and
+1.753 V on a slow ramp with ref_ok held low. At the four range crossings the peak is at most 1.818
+V (ss_passives_low) and the pre-ok current at most 0.036 uA. rail_step at ss gives 1.794 V. The
+price is a lower rail between the first edge and ref_ok, which slows the hand-over at 0 dBm at tt
+and ss.
