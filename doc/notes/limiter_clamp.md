@@ -232,7 +232,7 @@ third sections conclude.
 
 ## Fifth attempt: a process-tracking detector
 
-The diode stack, its speed-up capacitor and its trip stage are replaced by the clamp_detect cell
+The diode stack and its speed-up capacitor are replaced by the clamp_detect cell
 (doc/notes/clamp_detect.md). Its comparator sets the level from the difference between a standard
 and a low-threshold NMOS threshold, and a capacitor from the rail into its output, against a 7.4
 MOhm sink, gives the proportional action on steep edges that the speed-up capacitor gave before.
