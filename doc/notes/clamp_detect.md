@@ -56,7 +56,7 @@ rail with a source. The first cut gave 1.647, 1.867 and 1.438 V of peak and 0.03
 before ref_ok at tt, ss and ff, and 2.007 V of peak at ss_passives_low.
 
 The other benches that hold the limiter gave the following, from `signoff sim
-signoff/sagharvest.toml BENCH --corner C` (rail_step with `-j 1`). main, rail_0dbm and rail_step
+signoff/sagharvest.toml BENCH --corner C` (rail_step with `-j 1`, lim_dc with `--samples 30 -j 2`). main, rail_0dbm and rail_step
 simulate the extracted core, and every control block is schematic.
 
 | Figure | Limit | tt | ss | ff |
@@ -71,6 +71,7 @@ simulate the extracted core, and every control block is schematic.
 | main vrail_peak_v (V) | at most 1.9 | 1.440 | 1.539 | 1.239 |
 | rail_0dbm vrail_max_v (V) | at most 1.9 | not run | 1.679 | not run |
 | lim_loop limiter_iq_na (nA) | at most 30 | 19.14 | not run | not run |
+| lim_dc vrail_v, worst of 30 samples (V) | at most 1.9 | 1.778 | 1.820 | 1.741 |
 | iq iq_na at 1.2 V (nA) | at most 200 | 160.1 | not run | not run |
 
 main on the first cut gave 5.39, 4.82 and 17.32 us and a rail peak of 1.44, 1.54 and 1.23 V at tt,
