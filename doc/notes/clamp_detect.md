@@ -56,8 +56,8 @@ rail with a source. The first cut gave 1.647, 1.867 and 1.438 V of peak and 0.03
 before ref_ok at tt, ss and ff, and 2.007 V of peak at ss_passives_low.
 
 The other benches that hold the limiter gave the following, from `signoff sim
-signoff/sagharvest.toml BENCH --corner C` (rail_step with `-j 1`, lim_dc with `--samples 30 -j 2`). main, rail_0dbm and rail_step
-simulate the extracted core, and every control block is schematic.
+signoff/sagharvest.toml BENCH --corner C` (rail_step with `-j 1`, lim_dc with `--samples 30 -j 2`).
+main, rail_0dbm and rail_step simulate the extracted core, and every control block is schematic.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -120,5 +120,6 @@ res_xhigh_po divider and sink are 1993 um² of drawn body. The script stops at t
 line, because it has no area rule for a subcircuit instance, and its default block list does not
 name clamp_detect.
 
-No mismatch samples were run. rail_step and rail_0dbm were run at ss alone, and lim_dc, pg and ref
-benches were not rerun with this limiter.
+No mismatch samples were run on clamp_step, chain_settle or main, so the detector's level and the
+edge path are not checked over mismatch. rail_step and rail_0dbm were run at ss alone, and the pg
+and ref benches were not rerun with this limiter.
