@@ -106,7 +106,8 @@ inverter.
 ## 4 Open points
 
 After the first steep edge the clamp holds the shunt gate near 0.8 V while the edge path's node
-decays, so the rail sits near 1.0 to 1.4 V until ref_ok instead of at the comparator's level. The
+decays, so the rail sits near 1.0 to 1.5 V until ref_ok instead of at the comparator's level
+(scratch runs of clamp_step's 0.3 and 1 mA copies, 250 to 450 ns). The
 final rail of clamp_step is therefore lower than the first cut's 1.614 and 1.717 V at tt and ss,
 and chain_settle's 0 dBm copy closes the switch later at tt and ss. The chain_vref_settle row still
 misses at ss and ff, as it did with the first cut (2.28 and 2.02%). In scratch runs, a stronger
