@@ -82,7 +82,27 @@ same chain_settle command on the first cut's limiter (commit d08f063) gave a rai
 1.879 and 1.613 V, a vref error of 1.59, 2.28 and 2.02%, and t_on_0dbm_us of 3.04, 3.16 and 4.48 us
 at tt, ss and ff.
 
-## 3 Failure: a logic-level fast path
+## 3 Failure: the level under mismatch
+
+`signoff sim signoff/sagharvest.toml clamp_step --corner C --samples 10 -j 2` at ss and ff gave
+the following, each from its sample's own run log. The row lines of that command give the nominal
+run alone.
+
+| Figure | Limit | ss, 10 samples | ff, 10 samples |
+|---|---|---|---|
+| vrail_peak_v (V) | at most 1.9 | 1.768 to 1.926 (sample 5) | 1.745 to 1.770 |
+| ishunt_pre_ok_ua (uA) | at most 1 | 0.035, and 1131 at sample 3 | 0.034 to 0.039 |
+| vclamp_hold_v (V) | | 1.571 to 1.802 | 1.559 to 1.850 |
+
+The level spreads by about 0.25 V of rail, because the comparator sees only some 7% of the rail
+and the 2/2 um pair and 1/1 um mirror carry millivolts of threshold mismatch. Each limiter copy of
+the bench draws its own mismatch, so at ss sample 3 the gating copy's detector sits below the
+1.5 V at which its ramp is held and the clamp takes the shunt fully on. A scratch version with a
+4/4 um pair, a 2/2 um mirror and four times the divider capacitance raised the nominal peak to
+2.10 V at ss and 2.39 V at ss_passives_low, so it needs the divider and edge path set again. The
+mismatch closure of this detector is not done.
+
+## 4 Failure: a logic-level fast path
 
 The first version OR-ed a digital fast path into trip. An NMOS pair gated by a dV/dt node and by a
 capacitive half of the rail pulled a node low, and a NAND gave trip. With a 0.42/2 um standard PMOS
@@ -103,7 +123,7 @@ The fix is the proportional edge path of section 1. The logic and its fast path 
 pull-up is again 8/0.15 um, and the limiter's trip stage is a ratioed NMOS and PMOS instead of an
 inverter.
 
-## 4 Open points
+## 5 Open points
 
 After the first steep edge the clamp holds the shunt gate near 0.8 V while the edge path's node
 decays, so the rail sits near 1.0 to 1.5 V until ref_ok instead of at the comparator's level
@@ -121,6 +141,6 @@ res_xhigh_po divider and sink are 1993 um² of drawn body. The script stops at t
 line, because it has no area rule for a subcircuit instance, and its default block list does not
 name clamp_detect.
 
-No mismatch samples were run on clamp_step, chain_settle or main, so the detector's level and the
-edge path are not checked over mismatch. rail_step and rail_0dbm were run at ss alone, and the pg
+Mismatch samples were run on clamp_step at ss and ff alone (section 3), and none on chain_settle
+or main. rail_step and rail_0dbm were run at ss alone, and the pg
 and ref benches were not rerun with this limiter.
