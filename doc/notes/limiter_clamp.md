@@ -244,3 +244,7 @@ load in place of 0.42/8 um. clamp_step from `signoff sim signoff/sagharvest.toml
 V (ss_passives_low) and the pre-ok current at most 0.036 uA. rail_step at ss gives 1.794 V. The
 price is a lower rail between the first edge and ref_ok, which slows the hand-over at 0 dBm at tt
 and ss.
+
+Under mismatch the level spreads by about 0.25 V of rail (clamp_step with ten samples at ss and
+ff), and one ss sample conducts on the gating ramp, so the detector is not closed over mismatch
+(doc/notes/clamp_detect.md, section 3).
