@@ -35,9 +35,10 @@ xfoot    foot  en     vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.
 xstd     mir   hi     foot  vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xlvt     cmp   lo     foot  vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* mirror, std side into the lvt side
-xmd      mir   mir    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmo      cmp   mir    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* mirror, std side into the lvt side, 2/2 um for its share of the level
+* mismatch
+xmd      mir   mir    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmo      cmp   mir    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * Holds cmp low against the mirror's junction coupling on a fast rail edge,
 * while the pair carries almost nothing at a low rail.
