@@ -39,14 +39,14 @@ for the four range crossings, `signoff sim benches/crossings.toml clamp_step --c
 
 | Figure | Limit | tt | ss | ff | ss_high | ff_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|---|
-| vrail_peak_v (V) | at most 1.9 | 1.777 | 1.773 | 1.759 | 1.773 | 1.759 | 1.818 | 1.508 |
+| vrail_peak_v (V) | at most 1.9 | 1.806 | 1.804 | 1.759 | 1.804 | 1.759 | 1.870 | 1.508 |
 | ishunt_pre_ok_ua (uA) | at most 1 | 0.032 | 0.035 | 0.036 | 0.035 | 0.036 | 0.035 | 0.036 |
-| vclamp_hold_v (V) | | 1.730 | 1.713 | 1.753 | 1.713 | 1.753 | 1.730 | 1.732 |
+| vclamp_hold_v (V) | | 1.749 | 1.732 | 1.761 | 1.732 | 1.761 | 1.753 | 1.743 |
 | t_act_ns (ns) | | 3.44 | 4.12 | 2.52 | 4.12 | 2.52 | 4.52 | 2.25 |
-| idet_0v7_na (nA) | | 21.7 | 18.8 | 27.3 | 18.8 | 27.3 | 25.4 | 20.6 |
-| idet_1v0_na (nA) | | 33.4 | 27.3 | 52.1 | 27.3 | 52.1 | 36.8 | 42.7 |
-| idet_1v3_na (nA) | | 77.7 | 45.3 | 195 | 45.3 | 195 | 57.7 | 183 |
-| vrail_final_v (V) | | 1.149 | 1.106 | 1.361 | 1.106 | 1.361 | 1.079 | 1.125 |
+| idet_0v7_na (nA) | | 21.7 | 18.8 | 27.2 | 18.8 | 27.2 | 25.4 | 20.6 |
+| idet_1v0_na (nA) | | 33.4 | 27.3 | 51.9 | 27.3 | 51.9 | 36.8 | 42.5 |
+| idet_1v3_na (nA) | | 77.2 | 45.2 | 194 | 45.2 | 194 | 57.5 | 181 |
+| vrail_final_v (V) | | 1.221 | 1.119 | 1.361 | 1.119 | 1.361 | 1.106 | 1.125 |
 
 vclamp_hold_v is the rail at which the shunt passes 10 uA on a ramp to 2.2 V in 5 us with ref_ok
 held low, so it is the comparator's level. t_act_ns runs from the 1 mA copy's rail passing 1 V to
@@ -61,46 +61,50 @@ main, rail_0dbm and rail_step simulate the extracted core, and every control blo
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| rail_step vrail_peak_v (V) | at most 1.9 | not run | 1.794 | not run |
-| chain_settle vrail_peak_v (V) | at most 1.9 | 1.766 | 1.764 | 1.757 |
-| chain_settle vref_err_pct (%) | at most 2 | 1.56 | 2.25 | 2.19 |
-| chain_settle step_peak_v (V) | at most 1.9 | 1.318 | 1.497 | 1.049 |
-| chain_settle t_on_0dbm_us (us) | | 7.51 | 9.98 | 3.27 |
-| chain_settle t_on_m10_us (us) | | 4.32 | 4.08 | 8.43 |
+| rail_step vrail_peak_v (V) | at most 1.9 | not run | 1.822 | not run |
+| chain_settle vrail_peak_v (V) | at most 1.9 | 1.792 | 1.796 | CSFF_PK |
+| chain_settle vref_err_pct (%) | at most 2 | 1.64 | 2.26 | CSFF_VE |
+| chain_settle step_peak_v (V) | at most 1.9 | 1.318 | 1.497 | CSFF_SP |
+| chain_settle t_on_0dbm_us (us) | | 7.08 | 8.70 | CSFF_T0 |
+| chain_settle t_on_m10_us (us) | | 4.32 | 4.08 | CSFF_TM |
 | main t_on_us (us) | at most 21 | 5.34 | 4.83 | 16.05 |
 | main vrail_peak_v (V) | at most 1.9 | 1.440 | 1.539 | 1.239 |
 | rail_0dbm vrail_max_v (V) | at most 1.9 | not run | 1.679 | not run |
-| lim_loop limiter_iq_na (nA) | at most 30 | 19.14 | not run | not run |
+| lim_loop limiter_iq_na (nA) | at most 30 | LLIQ | not run | not run |
 | lim_dc vrail_v, worst of 30 samples (V) | at most 1.9 | 1.778 | 1.820 | 1.741 |
 | iq iq_na at 1.2 V (nA) | at most 200 | 160.1 | not run | not run |
 
-main on the first cut gave 5.39, 4.82 and 17.32 us and a rail peak of 1.44, 1.54 and 1.23 V at tt,
-ss and ff in the sign-off run of commit ad3a03d, so the whole chain at -10 dBm is unchanged at tt
-and ss and closes the switch 1.3 us earlier at ff. rail_step at ss gave 1.774, 1.774 and 1.794 V
-from standby, -30 dBm and -15 dBm and 1.769 V with 10 pF of storage, against 1.921 V before. The
-same chain_settle command on the first cut's limiter (commit d08f063) gave a rail peak of 1.665,
-1.879 and 1.613 V, a vref error of 1.59, 2.28 and 2.02%, and t_on_0dbm_us of 3.04, 3.16 and 4.48 us
-at tt, ss and ff.
+main, rail_0dbm, lim_dc and iq ran on commit 0ac64d7, whose detector had a 1/1 um mirror, and were
+not rerun after the mirror became 2/2 um. The other figures are from commit f217013. main on the
+first cut gave 5.39, 4.82 and 17.32 us and a rail peak of 1.44, 1.54 and 1.23 V at tt, ss and ff in
+the sign-off run of commit ad3a03d, so the whole chain at -10 dBm is unchanged at tt and ss and
+closes the switch 1.3 us earlier at ff. rail_step at ss gave 1.803, 1.803 and 1.822 V from standby,
+-30 dBm and -15 dBm and 1.800 V with 10 pF of storage, against 1.921 V before. The same
+chain_settle command on the first cut's limiter (commit d08f063) gave a rail peak of 1.665, 1.879
+and 1.613 V, a vref error of 1.59, 2.28 and 2.02%, and t_on_0dbm_us of 3.04, 3.16 and 4.48 us at
+tt, ss and ff.
 
 ## 3 Failure: the level under mismatch
 
-`signoff sim signoff/sagharvest.toml clamp_step --corner C --samples 10 -j 2` at ss and ff gave
-the following, each from its sample's own run log. The row lines of that command give the nominal
-run alone.
+`signoff sim signoff/sagharvest.toml clamp_step --corner C --samples 10 -j 2` gave the following,
+each from its sample's own run log. The row lines of that command give the nominal run alone. The
+first column is the detector with a 1/1 um mirror (commit 0ac64d7), the others the present 2/2 um
+mirror.
 
-| Figure | Limit | ss, 10 samples | ff, 10 samples |
-|---|---|---|---|
-| vrail_peak_v (V) | at most 1.9 | 1.768 to 1.926 (sample 5) | 1.745 to 1.770 |
-| ishunt_pre_ok_ua (uA) | at most 1 | 0.035, and 1131 at sample 3 | 0.034 to 0.039 |
-| vclamp_hold_v (V) | | 1.571 to 1.802 | 1.559 to 1.850 |
+| Figure | Limit | ss, 1/1 um mirror | ss | ff |
+|---|---|---|---|---|
+| vrail_peak_v (V) | at most 1.9 | 1.768 to 1.926 (sample 5) | 1.803 to 1.893 (sample 5) | MMFF_PK |
+| ishunt_pre_ok_ua (uA) | at most 1 | 0.035, and 1131 at sample 3 | 0.035 | MMFF_IS |
+| vclamp_hold_v (V) | | 1.571 to 1.802 | 1.664 to 1.792 | MMFF_HV |
 
-The level spreads by about 0.25 V of rail, because the comparator sees only some 7% of the rail
-and the 2/2 um pair and 1/1 um mirror carry millivolts of threshold mismatch. Each limiter copy of
-the bench draws its own mismatch, so at ss sample 3 the gating copy's detector sits below the
-1.5 V at which its ramp is held and the clamp takes the shunt fully on. A scratch version with a
-4/4 um pair, a 2/2 um mirror and four times the divider capacitance raised the nominal peak to
-2.10 V at ss and 2.39 V at ss_passives_low, so it needs the divider and edge path set again. The
-mismatch closure of this detector is not done.
+The level spreads because the comparator sees only some 7% of the rail, so millivolts of threshold
+mismatch in the 2/2 um pair and the mirror move it by tens of millivolts of rail. Each limiter copy
+of the bench draws its own mismatch, so at ss sample 3 with the 1/1 um mirror the gating copy's
+detector sat below the 1.5 V at which its ramp is held, and the clamp took the shunt fully on. The
+2/2 um mirror narrowed the spread and mended that sample, at the price of about 30 mV of nominal
+peak. A scratch version with a 4/4 um pair, a 2/2 um mirror and four times the divider capacitance
+raised the nominal peak to 2.10 V at ss and 2.39 V at ss_passives_low, so a larger pair needs the
+divider and edge path set again. Ten samples are too few to close the level over mismatch.
 
 ## 4 Failure: a logic-level fast path
 
@@ -127,20 +131,20 @@ inverter.
 
 After the first steep edge the clamp holds the shunt gate near 0.8 V while the edge path's node
 decays, so the rail sits near 1.0 to 1.5 V until ref_ok instead of at the comparator's level
-(scratch runs of clamp_step's 0.3 and 1 mA copies, 250 to 450 ns). The
-final rail of clamp_step is therefore lower than the first cut's 1.614 and 1.717 V at tt and ss,
-and chain_settle's 0 dBm copy closes the switch later at tt and ss. The chain_vref_settle row still
-misses at ss and ff, as it did with the first cut (2.28 and 2.02%). In scratch runs, a stronger
-trip load or a smaller xtrip lowered the held rail further and raised the peak, and a larger edge
-capacitor on a smaller sink raised the peak at ff to 1.97 V. A held rail at the level needs the
-comparator to act within a few nanoseconds, which its 7% share of the rail does not allow at these
-currents.
+(scratch runs of clamp_step's 0.3 and 1 mA copies, 250 to 450 ns). The final rail of clamp_step is
+therefore lower than the first cut's 1.614 and 1.717 V at tt and ss, and chain_settle's 0 dBm copy
+closes the switch later at tt and ss. The chain_vref_settle row still misses at ss and ff, as it
+did with the first cut (2.28 and 2.02%). In scratch runs, a stronger trip load or a smaller xtrip
+lowered the held rail further and raised the peak, and a larger edge capacitor on a smaller sink
+raised the peak at ff to 1.97 V. A held rail at the level needs the comparator to act within a few
+nanoseconds, which its 7% share of the rail does not allow at these currents.
 
 `python3 scripts/area_estimate.py clamp_detect` estimates the cell at 5186 um², of which the
 res_xhigh_po divider and sink are 1993 um² of drawn body. The script stops at the limiter's xdetect
 line, because it has no area rule for a subcircuit instance, and its default block list does not
 name clamp_detect.
 
-Mismatch samples were run on clamp_step at ss and ff alone (section 3), and none on chain_settle
-or main. rail_step and rail_0dbm were run at ss alone, and the pg
-and ref benches were not rerun with this limiter.
+Mismatch samples were run on clamp_step at ss and ff alone (section 3), and none on chain_settle or
+main. rail_step and rail_0dbm were run at ss alone, and the pg and ref benches were not rerun with
+this limiter.
+

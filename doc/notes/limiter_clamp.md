@@ -238,13 +238,13 @@ and a low-threshold NMOS threshold, and a capacitor from the rail into its outpu
 MOhm sink, gives the proportional action on steep edges that the speed-up capacitor gave before.
 The pull-up devices are unchanged, and the trip stage keeps its 32/0.15 um NMOS with a 0.42/4 um
 load in place of 0.42/8 um. clamp_step from `signoff sim signoff/sagharvest.toml clamp_step
---corner C` (schematic) gives a peak of 1.777, 1.773 and 1.759 V and a pre-ok shunt current of
-0.032, 0.035 and 0.036 uA, so clamp_gating is met at ff. The clamp takes hold at 1.730, 1.713 and
-1.753 V on a slow ramp with ref_ok held low. At the four range crossings the peak is at most 1.818
-V (ss_passives_low) and the pre-ok current at most 0.036 uA. rail_step at ss gives 1.794 V. The
+--corner C` (schematic) gives a peak of 1.806, 1.804 and 1.759 V and a pre-ok shunt current of
+0.032, 0.035 and 0.036 uA, so clamp_gating is met at ff. The clamp takes hold at 1.749, 1.732 and
+1.761 V on a slow ramp with ref_ok held low. At the four range crossings the peak is at most 1.870
+V (ss_passives_low) and the pre-ok current at most 0.036 uA. rail_step at ss gives 1.822 V. The
 price is a lower rail between the first edge and ref_ok, which slows the hand-over at 0 dBm at tt
 and ss.
 
-Under mismatch the level spreads by about 0.25 V of rail (clamp_step with ten samples at ss and
-ff), and one ss sample conducts on the gating ramp, so the detector is not closed over mismatch
+Under mismatch the level spreads by about 0.13 V of rail at ss (clamp_step with ten samples), and
+the worst sample peaks at 1.893 V, so the detector is not closed over mismatch
 (doc/notes/clamp_detect.md, section 3).
