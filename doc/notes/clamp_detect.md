@@ -62,15 +62,15 @@ main, rail_0dbm and rail_step simulate the extracted core, and every control blo
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | rail_step vrail_peak_v (V) | at most 1.9 | not run | 1.822 | not run |
-| chain_settle vrail_peak_v (V) | at most 1.9 | 1.792 | 1.796 | CSFF_PK |
-| chain_settle vref_err_pct (%) | at most 2 | 1.64 | 2.26 | CSFF_VE |
-| chain_settle step_peak_v (V) | at most 1.9 | 1.318 | 1.497 | CSFF_SP |
-| chain_settle t_on_0dbm_us (us) | | 7.08 | 8.70 | CSFF_T0 |
-| chain_settle t_on_m10_us (us) | | 4.32 | 4.08 | CSFF_TM |
+| chain_settle vrail_peak_v (V) | at most 1.9 | 1.792 | 1.796 | 1.777 |
+| chain_settle vref_err_pct (%) | at most 2 | 1.64 | 2.26 | 1.51 |
+| chain_settle step_peak_v (V) | at most 1.9 | 1.318 | 1.497 | 1.049 |
+| chain_settle t_on_0dbm_us (us) | | 7.08 | 8.70 | 3.05 |
+| chain_settle t_on_m10_us (us) | | 4.32 | 4.08 | 8.41 |
 | main t_on_us (us) | at most 21 | 5.34 | 4.83 | 16.05 |
 | main vrail_peak_v (V) | at most 1.9 | 1.440 | 1.539 | 1.239 |
 | rail_0dbm vrail_max_v (V) | at most 1.9 | not run | 1.679 | not run |
-| lim_loop limiter_iq_na (nA) | at most 30 | LLIQ | not run | not run |
+| lim_loop limiter_iq_na (nA) | at most 30 | 19.14 | not run | not run |
 | lim_dc vrail_v, worst of 30 samples (V) | at most 1.9 | 1.778 | 1.820 | 1.741 |
 | iq iq_na at 1.2 V (nA) | at most 200 | 160.1 | not run | not run |
 
@@ -91,11 +91,11 @@ each from its sample's own run log. The row lines of that command give the nomin
 first column is the detector with a 1/1 um mirror (commit 0ac64d7), the others the present 2/2 um
 mirror.
 
-| Figure | Limit | ss, 1/1 um mirror | ss | ff |
+| Figure | Limit | ss, 1/1 um mirror | ss | ff, samples 1 to 6 |
 |---|---|---|---|---|
-| vrail_peak_v (V) | at most 1.9 | 1.768 to 1.926 (sample 5) | 1.803 to 1.893 (sample 5) | MMFF_PK |
-| ishunt_pre_ok_ua (uA) | at most 1 | 0.035, and 1131 at sample 3 | 0.035 | MMFF_IS |
-| vclamp_hold_v (V) | | 1.571 to 1.802 | 1.664 to 1.792 | MMFF_HV |
+| vrail_peak_v (V) | at most 1.9 | 1.768 to 1.926 (sample 5) | 1.803 to 1.893 (sample 5) | 1.749 to 1.781 |
+| ishunt_pre_ok_ua (uA) | at most 1 | 0.035, and 1131 at sample 3 | 0.035 | 0.034 to 0.039 |
+| vclamp_hold_v (V) | | 1.571 to 1.802 | 1.664 to 1.792 | 1.663 to 1.772 |
 
 The level spreads because the comparator sees only some 7% of the rail, so millivolts of threshold
 mismatch in the 2/2 um pair and the mirror move it by tens of millivolts of rail. Each limiter copy
@@ -104,7 +104,8 @@ detector sat below the 1.5 V at which its ramp is held, and the clamp took the s
 2/2 um mirror narrowed the spread and mended that sample, at the price of about 30 mV of nominal
 peak. A scratch version with a 4/4 um pair, a 2/2 um mirror and four times the divider capacitance
 raised the nominal peak to 2.10 V at ss and 2.39 V at ss_passives_low, so a larger pair needs the
-divider and edge path set again. Ten samples are too few to close the level over mismatch.
+divider and edge path set again. The ff run was stopped after six of its ten samples at the end of
+the work. Ten samples are too few to close the level over mismatch.
 
 ## 4 Failure: a logic-level fast path
 
@@ -147,4 +148,3 @@ name clamp_detect.
 Mismatch samples were run on clamp_step at ss and ff alone (section 3), and none on chain_settle or
 main. rail_step and rail_0dbm were run at ss alone, and the pg and ref benches were not rerun with
 this limiter.
-
