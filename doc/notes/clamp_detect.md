@@ -134,8 +134,8 @@ After the first steep edge the clamp holds the shunt gate near 0.8 V while the e
 decays, so the rail sits near 1.0 to 1.5 V until ref_ok instead of at the comparator's level
 (scratch runs of clamp_step's 0.3 and 1 mA copies, 250 to 450 ns). The final rail of clamp_step is
 therefore lower than the first cut's 1.614 and 1.717 V at tt and ss, and chain_settle's 0 dBm copy
-closes the switch later at tt and ss. The chain_vref_settle row still misses at ss and ff, as it
-did with the first cut (2.28 and 2.02%). In scratch runs, a stronger trip load or a smaller xtrip
+closes the switch later at tt and ss. The chain_vref_settle row still
+misses at ss (2.26%, first cut 2.28%) and is met at ff (1.51%, first cut 2.02%). In scratch runs, a stronger trip load or a smaller xtrip
 lowered the held rail further and raised the peak, and a larger edge capacitor on a smaller sink
 raised the peak at ff to 1.97 V. A held rail at the level needs the comparator to act within a few
 nanoseconds, which its 7% share of the rail does not allow at these currents.
