@@ -91,11 +91,11 @@ each from its sample's own run log. The row lines of that command give the nomin
 first column is the detector with a 1/1 um mirror (commit 0ac64d7), the others the present 2/2 um
 mirror.
 
-| Figure | Limit | ss, 1/1 um mirror | ss | ff, samples 1 to 6 |
+| Figure | Limit | ss, 1/1 um mirror | ss | ff, samples 1 to 7 |
 |---|---|---|---|---|
 | vrail_peak_v (V) | at most 1.9 | 1.768 to 1.926 (sample 5) | 1.803 to 1.893 (sample 5) | 1.749 to 1.781 |
 | ishunt_pre_ok_ua (uA) | at most 1 | 0.035, and 1131 at sample 3 | 0.035 | 0.034 to 0.039 |
-| vclamp_hold_v (V) | | 1.571 to 1.802 | 1.664 to 1.792 | 1.663 to 1.772 |
+| vclamp_hold_v (V) | | 1.571 to 1.802 | 1.664 to 1.792 | 1.663 to 1.834 |
 
 The level spreads because the comparator sees only some 7% of the rail, so millivolts of threshold
 mismatch in the 2/2 um pair and the mirror move it by tens of millivolts of rail. Each limiter copy
@@ -104,7 +104,7 @@ detector sat below the 1.5 V at which its ramp is held, and the clamp took the s
 2/2 um mirror narrowed the spread and mended that sample, at the price of about 30 mV of nominal
 peak. A scratch version with a 4/4 um pair, a 2/2 um mirror and four times the divider capacitance
 raised the nominal peak to 2.10 V at ss and 2.39 V at ss_passives_low, so a larger pair needs the
-divider and edge path set again. The ff run was stopped after six of its ten samples at the end of
+divider and edge path set again. The ff run was stopped after seven of its ten samples at the end of
 the work. Ten samples are too few to close the level over mismatch.
 
 ## 4 Failure: a logic-level fast path
