@@ -104,8 +104,8 @@ detector sat below the 1.5 V at which its ramp is held, and the clamp took the s
 2/2 um mirror narrowed the spread and mended that sample, at the price of about 30 mV of nominal
 peak. A scratch version with a 4/4 um pair, a 2/2 um mirror and four times the divider capacitance
 raised the nominal peak to 2.10 V at ss and 2.39 V at ss_passives_low, so a larger pair needs the
-divider and edge path set again. The ff run was stopped after seven of its ten samples at the end of
-the work. Ten samples are too few to close the level over mismatch.
+divider and edge path set again. The ff run was stopped after seven of its ten samples at the end
+of the work. Ten samples are too few to close the level over mismatch.
 
 ## 4 Failure: a logic-level fast path
 
@@ -134,11 +134,11 @@ After the first steep edge the clamp holds the shunt gate near 0.8 V while the e
 decays, so the rail sits near 1.0 to 1.5 V until ref_ok instead of at the comparator's level
 (scratch runs of clamp_step's 0.3 and 1 mA copies, 250 to 450 ns). The final rail of clamp_step is
 therefore lower than the first cut's 1.614 and 1.717 V at tt and ss, and chain_settle's 0 dBm copy
-closes the switch later at tt and ss. The chain_vref_settle row still
-misses at ss (2.26%, first cut 2.28%) and is met at ff (1.51%, first cut 2.02%). In scratch runs, a stronger trip load or a smaller xtrip
-lowered the held rail further and raised the peak, and a larger edge capacitor on a smaller sink
-raised the peak at ff to 1.97 V. A held rail at the level needs the comparator to act within a few
-nanoseconds, which its 7% share of the rail does not allow at these currents.
+closes the switch later at tt and ss. The chain_vref_settle row still misses at ss (2.26%, first
+cut 2.28%) and is met at ff (1.51%, first cut 2.02%). In scratch runs, a stronger trip load or a
+smaller xtrip lowered the held rail further and raised the peak, and a larger edge capacitor on a
+smaller sink raised the peak at ff to 1.97 V. A held rail at the level needs the comparator to act
+within a few nanoseconds, which its 7% share of the rail does not allow at these currents.
 
 `python3 scripts/area_estimate.py clamp_detect` estimates the cell at 5186 um², of which the
 res_xhigh_po divider and sink are 1993 um² of drawn body. The script stops at the limiter's xdetect
