@@ -377,7 +377,7 @@ wrdata control.txt rail current flag
 .endc
 .end
 """
-CONTROL_CELLS = ("ref_beta", "divider", "limiter", "pgcomp", "loadsw")
+CONTROL_CELLS = ("ref_beta", "divider", "limiter", "clamp_detect", "pgcomp", "loadsw")
 CONTROL_TOP = 2.2
 CONTROL_STEP = 0.001
 OVERFLOW = r"out of range for \^"

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-BLOCKS = ["ref_beta", "divider", "limiter", "pgcomp", "loadsw"]
+BLOCKS = ["ref_beta", "divider", "limiter", "clamp_detect", "pgcomp", "loadsw"]
 
 # Diffusion, contacts and spacing around MOS and poly resistor bodies
 DEVICE_FACTOR = 2.5
@@ -95,13 +95,27 @@ def device_area(line, where):
     return kind, values["w"] * values["l"] * count
 
 
-def block_areas(path):
-    """Device area by kind for one cell file, in um²."""
+def subcircuits(path):
+    """Names of the subcircuits that one cell file defines."""
+    return {line.split()[1].lower() for _, line in logical_lines(path)
+            if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
+
+
+def block_areas(path, others=()):
+    """Device area by kind for one cell file, in um².
+
+    An instance of a subcircuit defined in this file or named in others adds
+    nothing here, because its devices are counted where it is defined.
+    """
     areas = {"mos": 0.0, "resistor": 0.0, "mim": 0.0}
+    defined = subcircuits(path) | {name.lower() for name in others}
     for number, line in logical_lines(path):
         where = f"{path}:{number}"
-        head = line.split()[0].lower()
+        tokens = line.split()
+        head = tokens[0].lower()
         if head in (".subckt", ".ends"):
+            continue
+        if head.startswith("x") and tokens[-1].lower() in defined:
             continue
         if head.startswith("x"):
             kind, area = device_area(line, where)
@@ -122,7 +136,10 @@ def estimate(areas):
 # --------------------------------------------------------------------------
 
 def report(cells, blocks):
-    rows = [(block, block_areas(cells / f"{block}.spice")) for block in blocks]
+    others = set()
+    for block in blocks:
+        others |= subcircuits(cells / f"{block}.spice")
+    rows = [(block, block_areas(cells / f"{block}.spice", others)) for block in blocks]
     lines = [
         f"layout factor {DEVICE_FACTOR:g} on MOS and resistors, {MIM_FACTOR:g} on MIM; "
         "estimate from device areas, in um2",

@@ -47,6 +47,13 @@ def test_report_lines():
     assert lines[-1].split() == ["total", "81.0", "350.0", "0.0", f"{total:.0f}"]
 
 
+def test_subcircuit_instances_add_nothing():
+    areas = area_estimate.block_areas(CASES / "wrapper.spice", ["unit"])
+    assert areas == {"mos": pytest.approx(1.0), "resistor": 0.0, "mim": 0.0}
+    lines = area_estimate.report(CASES, ["wrapper", "unit"]).splitlines()
+    assert lines[-1].split()[:2] == ["total", "2.0"]
+
+
 # --------------------------------------------------------------------------
 # Both orders
 # --------------------------------------------------------------------------
@@ -79,6 +86,8 @@ def test_missing_file():
     ("wrong_kit.spice", "no single kit model"),
     ("other_device.spice", "no area rule"),
     ("bare_mos.spice", "cannot parse"),
+    ("undefined_call.spice", "no single kit model"),
+    ("wrapper.spice", "no single kit model"),
 ])
 def test_garbled_netlist_fails(case, message):
     with pytest.raises(area_estimate.NetlistError, match=message):
