@@ -67,6 +67,19 @@ iinj     0       gatesi  dc 0 ac 1
 
 .nodeset v(railv)=1.65 v(raili)=1.65 v(tapv)=0.485 v(tapi)=0.485
 
+* Every operating point is taken with the reference valid and the clamp
+* idle, the state in which the loop regulates. Without these guesses the
+* gmin and source stepping of some points wandered through a res_xhigh_po
+* body (the clamp detector's sink, or this deck's own tap string at ss),
+* whose model overflowed, and at ff one point settled on a false state with
+* the rail at -0.77 V.
+.nodeset v(okv)=1.65 v(oki)=1.65
+.nodeset v(xdrivev.okb)=0 v(xdrivei.okb)=0 v(xdrivev.okbb)=1.65 v(xdrivei.okbb)=1.65
+.nodeset v(xdrivev.okd)=0 v(xdrivei.okd)=0 v(xdrivev.fire)=0 v(xdrivei.fire)=0
+.nodeset v(xdrivev.trip)=1.65 v(xdrivei.trip)=1.65
+.nodeset v(vrefv)=0.47 v(vrefi)=0.47 v(gatedv)=0.5 v(gatesv)=0.5 v(gatedi)=0.5 v(gatesi)=0.5
+.nodeset v(xdivv.upper1)=1.26 v(xdivi.upper1)=1.26 v(xdivv.upper2)=0.87 v(xdivi.upper2)=0.87
+
 .control
 save v(gatedv) v(gatesv) v(railv) i(vprobe) i(vlimv)
 

@@ -11,19 +11,21 @@
 * 25 MOhm of res_xhigh_po, to keep the draw at a low rail in tens of
 * nanoamperes. The level is the threshold difference over the middle leg's
 * share of the rail.
-xrtop    vdd   hi     vss   sky130_fd_pr__res_xhigh_po w=0.35 l=2850
+xrtop    head  hi     vss   sky130_fd_pr__res_xhigh_po w=0.35 l=2850
 xrmid    hi    lo     vss   sky130_fd_pr__res_xhigh_po w=0.35 l=295
-xrbot    lo    foot   vss   sky130_fd_pr__res_xhigh_po w=0.35 l=1250
+xrbot    lo    vss    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=1250
 
 * Capacitors across the legs, with the pair's gates, hold the tap ratio on
 * fast edges. Their values were set on a 200 V/us edge, and the lo tap then
 * leads its DC share slightly, which speeds the pair up.
 xctop    vdd   hi     sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 xcmid    hi    lo     sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
-xcbot    lo    foot   sky130_fd_pr__cap_mim_m3_1 w=1    l=1
+xcbot    lo    vss    sky130_fd_pr__cap_mim_m3_1 w=1    l=1
 
-* footer, off while en is low
-xfoot    foot  en     vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Header, off while en is low. The divider then rests at vss through its
+* own legs. A footer left it floating at the rail, and the operating points
+* of lim_loop at ss and ff overflowed a res_xhigh_po body model.
+xhead    head  enb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * --------------------------------------------------------------------------
 * Threshold-difference comparator
@@ -32,8 +34,8 @@ xfoot    foot  en     vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.
 * Same W and L, so the currents balance where hi less lo equals the
 * threshold difference. L is 2 um because the difference is flat over the
 * corners only at that length or more.
-xstd     mir   hi     foot  vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
-xlvt     cmp   lo     foot  vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xstd     mir   hi     vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+xlvt     cmp   lo     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * mirror, std side into the lvt side, 2/2 um for its share of the level
 * mismatch
@@ -79,7 +81,7 @@ xoff     trip  enb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.
 * MIM bottom plates included, about 0.04 fF/um2
 cwire_hi    hi    vss  3f
 cwire_lo    lo    vss  5f
-cwire_foot  foot  vss  3f
+cwire_head  head  vss  3f
 cwire_mir   mir   vss  2f
 cwire_cmp   cmp   vss  2f
 cwire_xb    xb    vss  2f

@@ -263,7 +263,171 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
        crossings`` ran (doc/notes/crossings.md): ref_start and clamp_step miss at some crossings and
        are listed in pending. The 30 mV start on the real core is run (finding 13).
 
-4. Open points
+4. Cases of the review of the drawn core
+========================================
+
+The fourth table lists the findings of the review of the drawn core and the loss model
+(design-review finding numbers 21 to 32 and 38). The control blocks' findings 21, 22, 24, 25 and 31
+are built in this landing, and their last column gives the ``signoff sim`` runs of the merged cells
+named there, on the schematic control blocks and the extracted core. The other findings are not
+built yet, and each stands in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 24 16 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - This landing
+   * - 21
+     - The limiter OTA's input device and its current-steering twins differed in geometry, so their
+       thresholds sat 83 mV apart at ff and the transconductance was about nine times its design.
+     - blocks limiter_pm
+     - Every device of the input pair is one 1/1 PMOS unit, ratio by count (four in series beside
+       seven twins), and the tail follows the shunt current through a replica unit of the shunt
+       (doc/notes/limiter_loop.md).
+     - lim_loop at every corner
+     - LIMPM_ROW
+   * - 22
+     - lim_loop broke the loop at the tap and left the reference's rail dependence closed (loop
+       gain at DC -16.9 at ff).
+     - limiter_pm measured on the wrong loop
+     - The loop is broken at the shunt gate, and the bench prints the loop gain at DC; a grid
+       point whose loop gain at DC is not positive leaves pm_deg unprinted, so the row fails.
+     - lim_loop prints pm_loop_dc and loop_dc_min
+     - LIMDC_ROW
+   * - 23
+     - The reference's start-up kick ends on a fixed vref level, not on the core's balance.
+     - blocks ref_start_mismatch, ref_dip_recover
+     - Not built yet.
+     - ref_start with 30 samples, ref_dip, make crossings
+     - Not built. ref_start_mismatch, ref_dip_recover and crossing_ref_start stand in pending.
+   * - 24
+     - The coarse clamp's diode stack spanned 1.33 to 1.87 V over the corners: 147 uA before ref_ok
+       at ff and 2.007 V at ss_passives_low.
+     - blocks clamp_gating; overstress
+     - A threshold-difference detector (a standard-Vt against an lvt NMOS, 2/2 um) with an edge
+       path for steep edges, enabled only until the hand-over ends (doc/notes/clamp_detect.md).
+     - clamp_step at every corner and the four crossings
+     - CLAMP_ROW
+   * - 25
+     - At ref_ok the lead plate kicked the shunt gate: the rail fell to 0.86 V at ff, the switch
+       closed at 17.3 us and vref read 2.28% off at ss.
+     - blocks chain_vref_settle
+     - The lead switch closes at ref_ok and three diode-connected shunt units hold the gate at the
+       shunt's edge of conduction until the clamp lets go (doc/notes/limiter_handover.md).
+     - chain_settle and main at every corner
+     - CHAIN_ROW
+   * - 26
+     - The lvt load switch leaks 739 nA with pg low at ff and 70 C, so a 1 uF store at -20 dBm and
+       ff stops under the pg threshold.
+     - blocks start-up at low input
+     - Not built yet.
+     - leakage bench at ff and 70 C; make sweeps' storage charge at ff
+     - Not built (pending: storage_charge_ff, switch_leakage).
+   * - 27
+     - The photocell half of bias_residual_mv cannot fail.
+     - a check that cannot fail
+     - Not built yet.
+     - a run with one photocell 30 mV off
+     - Not built (pending: pv_residual_net).
+   * - 28
+     - The notes read Magic's met4-over-met3 capacitance under each MIM as bottom-plate capacitance.
+     - misleads the notes
+     - Not built yet.
+     - none needed
+     - Not built (pending: mim_overlap_notes).
+   * - 29
+     - layout/pex_diodes.py rewrites every diode without checking that it found the eight
+       photocells.
+     - a patch that cannot fail
+     - Not built yet.
+     - unit tests with seven and nine diodes
+     - Not built (pending: pex_diodes_count).
+   * - 30
+     - The model's parasitic term re-splits the inductor loss by a mean factor.
+     - degrades the model
+     - Not built yet.
+     - model_pce at every corner
+     - Not built (pending: model_parasitic_term).
+   * - 31
+     - rail_step gave no value at ff: the step from -30 dBm stopped with a time step too small on
+       the extracted core.
+     - rail_step_peak unmeasured at ff
+     - The stop is a Newton failure at NMOS body nodes near 0 V, brought on by the 18 fF of pb4 to
+       vss; rail_step runs at reltol 1e-4 (doc/notes/rail_step.md).
+     - rail_step at every corner
+     - STEP_ROW
+   * - 32
+     - No mismatch sample runs on the whole chain or the limiter's transient rows.
+     - mismatch not closed
+     - Not built yet.
+     - main, rail_0dbm and chain_settle over samples
+     - Not built (pending: mismatch_conversion). lim_dc_rail holds 30 samples at every corner in
+       CI.
+   * - 38
+     - The brown-out does not fail safe: pg and ref_ok ride the rail down and the switch stays
+       closed.
+     - blocks brown-out
+     - Not built yet.
+     - brown-out bench at every corner
+     - Not built (pending: brownout).
+
+5. Cases of the review of sections 9 and 10
+===========================================
+
+The fifth table lists the findings of the review of the second cut of the control blocks and of
+the selectable bias strength (design-review finding numbers 33 to 37).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 24 16 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - This landing
+   * - 33
+     - SVC+PV keeps every rectifier device on when the carrier stops.
+     - degrades hold-up
+     - Not built yet.
+     - RF-off rail current in both settings; the detector's fall time
+     - Not built (pending: bias_strength).
+   * - 34
+     - The strong setting cannot be entered where it pays, and there is no single crossover.
+     - blocks the mode's purpose
+     - Not built yet.
+     - the latch through a pg cycle and at power-on; make sweeps in both settings
+     - Not built (pending: bias_strength).
+   * - 35
+     - A free mode change walks the gates for about 19 CPU minutes a corner.
+     - blocks the CI aim
+     - Not built yet.
+     - CI time recorded
+     - Not built (pending: bias_strength).
+   * - 36
+     - The compensation rule was taken at the wrong grid point; K/p peaks where the shunt's
+       transconductance equals the rail's other conductance.
+     - blocks limiter_pm
+     - The OTA's tail follows the shunt current through a replica, so the integral gain follows
+       the shunt's transconductance, with a floor of about 0.2 nA; the grid reaches 0.05 uA.
+     - lim_loop over the extended grid
+     - See finding 21. At 1 uF a scratch run at tt printed 67.3 degrees at 0.05 uA and 69 to 85
+       degrees above it (doc/notes/limiter_loop.md).
+   * - 37
+     - A fixed replica on the lead plate kicks the rail at ss and 0 dBm or at ff's 1.23 V hand-over.
+     - blocks the 1.9 V rows or the ff start-up
+     - The lead switch closes at ref_ok while the clamp is still enabled, and the edge hold leaves
+       the gate at the shunt's edge of conduction for the source's current.
+     - chain_settle, clamp_step and main at every corner
+     - See findings 24 and 25.
+
+6. Open points
 ==============
 
 limiter_pm misses on the rectifier's real output resistance. After the limiter's hand-over the rail

@@ -10,7 +10,7 @@ stage. The table gives its ports.
 |---|---|---|
 | vdd | supply | the rail |
 | vss | supply | ground |
-| en | in | high while ref_ok is low (the limiter's okb) |
+| en | in | high while the clamp is enabled (the limiter's okd, high until the hand-over ends) |
 | trip | out | low below the level and while en is low, rising towards vdd above it |
 
 The level comes from a threshold difference. A 25 MOhm res_xhigh_po divider puts two taps on the
@@ -25,11 +25,14 @@ The comparator alone is too slow for a steep edge, because its input is only som
 proportion to the rail's slew. trip drives a wide NMOS against a weak PMOS load in the limiter
 (xtrip 32/0.15 um, xtload 0.42/4 um), so the pull-up follows trip in proportion, as in the first
 cut's detector. The edge path acts on every steep edge, and the comparator sets the level on slow
-ones. A footer on en removes the divider's and the pair's current once ref_ok is high, and an
-inverter on en holds trip low.
+ones. A header on en feeds the divider, so once the clamp is disabled the divider rests at vss
+through its own legs and the pair carries no current, and an inverter on en holds trip low.
 
-en is the limiter's okb. okbb follows ref_ok and is high while ref_ok is high, so it cannot serve
-as an enable that is high while ref_ok is low.
+In the limiter, en is okd, the inverse of okbb. It stays high through the limiter's edge hold,
+some 0.3 us after ref_ok rises (limiter_handover.md), so the clamp still acts while the loop takes
+over. The first version of this cell took en from okb and had a footer in place of the header. With
+the footer the disabled divider floated at the rail, and the operating points of lim_loop at ss and
+ff overflowed the res_xhigh_po body model of the sink (section 6).
 
 ## 2 Figures
 

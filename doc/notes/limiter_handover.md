@@ -28,10 +28,11 @@ conduction within some 100 us. One I_unit moves the gate by about 1 mV/us, slowl
 settling after ref_ok, which moves the limit. When ref_ok falls, okh and okbb return at once and
 the clamp and holds are in charge again.
 
-The coarse clamp's detector is unchanged. Its enable, like the clamp's pull-up enable, is okbb, so
-the clamp stays enabled during the edge hold. A detector with an active-high trip, as planned for
-the clamp's new detector, needs an inverter in front of the pull-up (xpsw, xpull) and of the strong
-hold (xhstr2), which take trip as an active-low signal here, and its enable is the inverse of okbb.
+The coarse clamp's detector (clamp_detect.md) is enabled by okd, the inverse of okbb, like the
+clamp's pull-up, so the clamp stays enabled during the edge hold. Its output drives the pull-up
+(xpsw, xpull) and the strong hold (xhstr2) through the ratioed trip stage, whose output is active
+low. The figures of section 2 were taken with the first cut's diode-stack detector in place, and
+section 5 gives the merged cell.
 
 ## 2 Figures
 
