@@ -440,10 +440,15 @@ diffusion, contacts, heads and spacing. The table gives its output on the cells 
      - 0.0
      - 3719
    * - limiter
-     - 125.6
-     - 649.2
-     - 5067.2
-     - 8018
+     - 156.3
+     - 0.3
+     - 5194.0
+     - 6625
+   * - clamp_detect
+     - 18.0
+     - 1993.2
+     - 143.9
+     - 5201
    * - pgcomp
      - 84.1
      - 0.0
@@ -455,14 +460,14 @@ diffusion, contacts, heads and spacing. The table gives its output on the cells 
      - 0.0
      - 262
    * - total
-     - 502.6
-     - 39770.5
-     - 5131.2
-     - 106840
+     - 551.4
+     - 41114.8
+     - 5401.9
+     - 110648
 
 The estimate is dominated by ref_beta's res_high_po source and sense resistors and summing network
-(94,084 um² of the 106,840 um² after the factor, 88%), and next by the limiter's 71 by 71 um lead
-capacitor. With the drawn core the IP comes to about 133,000 um² (0.133 mm²), estimated, without the
+(94,084 um² of the 110,648 um² after the factor, 85%), and next by the limiter's 71 by 71 um lead
+capacitor and the clamp detector's resistors. With the drawn core the IP comes to about 137,000 um² (0.137 mm²), estimated, without the
 wiring between the blocks.
 
 9. Quiescent current

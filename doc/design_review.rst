@@ -8,9 +8,10 @@ sagharvest design review
 The architecture was reviewed before design work by reviewers who had no part in it, and again
 later for the cases of section 2. Each finding below is a failing case worked through the
 architecture, the change it caused, and the test or run that covers it. The last column says what
-the present landing ran and what it showed. Every figure is from the schematic, since no layout is
-drawn yet, and from the whole sign-off run (``signoff run signoff/sagharvest.toml``) unless a row
-names a ``signoff sim`` run.
+the landing named in each section's introduction ran and what it showed, from the schematic of the
+control blocks and, where a bench instantiates rect_core and the row says so, its extracted layout.
+The rows of sections 1 to 3 were last brought up to date before the control blocks' second cut;
+sections 4 and 5 give that cut's runs.
 
 The first table lists the findings of the first review.
 
@@ -290,7 +291,9 @@ built yet, and each stands in signoff/pending under the key named.
        seven twins), and the tail follows the shunt current through a replica unit of the shunt
        (doc/notes/limiter_loop.md).
      - lim_loop at every corner
-     - LIMPM_ROW
+     - Run (``signoff sim signoff/sagharvest.toml lim_loop --corner C``, schematic): 60.1 degrees
+       at tt and 58.5 at ss, worst at 5 pF and 1 mA. At ff the bench prints no margin, because at
+       the two lowest shunt-current rows the loop does not regulate (pending, limiter_pm).
    * - 22
      - lim_loop broke the loop at the tap and left the reference's rail dependence closed (loop
        gain at DC -16.9 at ff).
@@ -298,7 +301,9 @@ built yet, and each stands in signoff/pending under the key named.
      - The loop is broken at the shunt gate, and the bench prints the loop gain at DC; a grid
        point whose loop gain at DC is not positive leaves pm_deg unprinted, so the row fails.
      - lim_loop prints pm_loop_dc and loop_dc_min
-     - LIMDC_ROW
+     - Run: the loop gain at DC at the worst point is 804 at tt and 816 at ss, and its lowest
+       over the grid 27.8 at tt and 42.1 at ss. At ff it is -0.006 at 0.029 uA, where the
+       below-limit bleed holds the gate, so the row fails as unmeasured there.
    * - 23
      - The reference's start-up kick ends on a fixed vref level, not on the core's balance.
      - blocks ref_start_mismatch, ref_dip_recover
@@ -312,7 +317,10 @@ built yet, and each stands in signoff/pending under the key named.
      - A threshold-difference detector (a standard-Vt against an lvt NMOS, 2/2 um) with an edge
        path for steep edges, enabled only until the hand-over ends (doc/notes/clamp_detect.md).
      - clamp_step at every corner and the four crossings
-     - CLAMP_ROW
+     - Run (``signoff sim``, schematic): clamp_step peaks at 1.811, 1.839 and 1.804 V at tt, ss
+       and ff with 0.033 to 0.037 uA before ref_ok, and at 1.839, 1.804, 1.895 and 1.701 V at
+       ss_high, ff_low, ss_passives_low and ff_passives_high with at most 0.037 uA (met). Ten
+       samples at ss peaked at up to 1.893 V on the detector's first cell, outside CI.
    * - 25
      - At ref_ok the lead plate kicked the shunt gate: the rail fell to 0.86 V at ff, the switch
        closed at 17.3 us and vref read 2.28% off at ss.
@@ -320,7 +328,10 @@ built yet, and each stands in signoff/pending under the key named.
      - The lead switch closes at ref_ok and three diode-connected shunt units hold the gate at the
        shunt's edge of conduction until the clamp lets go (doc/notes/limiter_handover.md).
      - chain_settle and main at every corner
-     - CHAIN_ROW
+     - Run (``signoff sim``, schematic control blocks): chain_settle's vref error from 20 us is
+       0.19, 0.94 and 0.09% at tt, ss and ff, with rail peaks of 1.79, 1.81 and 1.78 V (met, on
+       the detector's footer version). main at ff closes the switch 4.33 us after RF on, against
+       17.3 us before (extracted core).
    * - 26
      - The lvt load switch leaks 739 nA with pg low at ff and 70 C, so a 1 uF store at -20 dBm and
        ff stops under the pg threshold.
@@ -360,7 +371,9 @@ built yet, and each stands in signoff/pending under the key named.
      - The stop is a Newton failure at NMOS body nodes near 0 V, brought on by the 18 fF of pb4 to
        vss; rail_step runs at reltol 1e-4 (doc/notes/rail_step.md).
      - rail_step at every corner
-     - STEP_ROW
+     - Run on the extracted core: 1.862 V at tt and 1.841 V at ss (met). At ff the run with the
+       new clamp stops again near 0.82 us, at reltol 1e-4 and 1e-5, so ff gives no value
+       (pending, rail_step_peak).
    * - 32
      - No mismatch sample runs on the whole chain or the limiter's transient rows.
      - mismatch not closed
@@ -430,13 +443,8 @@ the selectable bias strength (design-review finding numbers 33 to 37).
 6. Open points
 ==============
 
-limiter_pm misses on the rectifier's real output resistance. After the limiter's hand-over the rail
-walks up to the limit at about 20 mV/us, which leaves vref above its 2% band at 20 us at ss and ff
-(chain_vref_settle) and sets the whole chain's 17 us start-up at ff; every faster walk that was run
-took the rail past 1.9 V at ss (doc/notes/limiter_clamp.md). rail_step stops at ff with a time step
-too small in its step from -30 dBm, on the extracted core only and with or without the load switch
-(doc/notes/loadsw.md). ref_start misses at three range crossings and clamp_step at one
-(doc/notes/crossings.md). Mismatch on the conversion rows runs on rise_m10 at ss in CI and on
-pce_m15 at tt and ff as ``make mismatch``, but not on main or the limiter's transient rows. Each
-of these stands in signoff/pending. The loss model, the two circuit faults and the datasheet are
-built (doc/notes/loss_model.md, doc/notes/faults.md, doc/datasheet.rst).
+limiter_pm is met at tt and ss but gives no margin at ff, where the lowest grid rows do not
+regulate. rail_step still stops at ff with a time step too small on the extracted core once the
+new clamp is in. ref_start misses at three range crossings, and the reference's start-up on its own
+balance, the switch leakage, the brown-out, the residual and model items of section 4 and the
+selectable bias strength are not built. Each of these stands in signoff/pending.

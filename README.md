@@ -168,7 +168,8 @@ The table lists the blocks, one subcircuit each in cells/.
 | rect_core | rfp rfn vss vrail v1 v2 v3 nb1..nb4 pb1..pb4 | four stages, eight photocells and the smoothing capacitors, drawn by layout/rect_core.py |
 | ref_beta | vdd vss vref nbias ref_ok | weak-inversion beta multiplier with start-up and a valid flag |
 | divider | vdd vss t_lim t_on t_off | res_xhigh_po string, 31 MOhm |
-| limiter | vdd vss vref tap nbias ref_ok | OTA-driven NMOS shunt with a lead RC, and a coarse clamp |
+| limiter | vdd vss vref tap nbias ref_ok | NMOS shunt driven by an OTA of unit devices whose tail follows the shunt current, a lead capacitor, an edge hold for the hand-over at ref_ok, and a coarse clamp |
+| clamp_detect | vdd vss en trip | the coarse clamp's level detector, a standard-Vt against an lvt NMOS with an edge path |
 | pgcomp | vdd vss vref t_on t_off nbias ref_ok pg | comparator with hysteresis from the divider taps |
 | loadsw | vdd vss pg vsw | driver and PMOS switch from the rail to vsw |
 | sagharvest | rfp rfn vrail vsw pg vss v1 v2 v3 nb1..nb4 pb1..pb4 | the whole front end, wiring only |

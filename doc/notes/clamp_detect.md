@@ -151,3 +151,16 @@ name clamp_detect.
 Mismatch samples were run on clamp_step at ss and ff alone (section 3), and none on chain_settle or
 main. rail_step and rail_0dbm were run at ss alone, and the pg and ref benches were not rerun with
 this limiter.
+
+## 6 Failure: operating points with the detector disabled
+
+In the limiter the detector is enabled by okd, which stays high until the edge hold ends. With
+the first cell's footer, a disabled divider floated at the rail through its legs, and in
+`signoff sim signoff/sagharvest.toml lim_loop --corner ss` and `--corner ff` the gmin stepping of
+the operating points overflowed the res_xhigh_po body model of the sink (xrsink). The divider is
+now fed by a 1/0.15 PMOS header on enb, so it rests at vss once disabled. With it, clamp_step from
+`signoff sim signoff/sagharvest.toml clamp_step --corner C` on the merged schematic gives a peak of
+1.811, 1.839 and 1.804 V and 0.033, 0.035 and 0.037 uA before ref_ok at tt, ss and ff, and
+`signoff sim benches/crossings.toml clamp_step --corner C --samples 0` gives 1.839, 1.804, 1.895
+and 1.701 V at ss_high, ff_low, ss_passives_low and ff_passives_high, with at most 0.037 uA. The
+lim_loop operating points still needed guesses in the deck (limiter_loop.md, section 7).

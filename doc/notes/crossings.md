@@ -61,3 +61,19 @@ Three rows miss at a crossing.
 
 limiter_pm misses at every corner and every crossing. These misses are listed in signoff/pending.
 No mismatch samples were run at the crossings.
+
+## 4 Second cut of the limiter
+
+The limiter's second cut and the clamp's threshold-difference detector were run at the four
+crossings with `signoff sim benches/crossings.toml clamp_step iq --corner C --samples 0`, one corner
+a call, on the schematic. The table gives each corner's own printed line.
+
+| Figure | ss_high | ff_low | ss_passives_low | ff_passives_high | Limit |
+|---|---|---|---|---|---|
+| clamp_step vrail_peak_v | 1.839 | 1.804 | 1.895 | 1.701 | at most 1.9 |
+| clamp_step ishunt_pre_ok_ua | 0.035 | 0.037 | 0.035 | 0.037 | at most 1 |
+| clamp_step vclamp_hold_v | 1.811 | 1.763 | 1.795 | 1.757 | |
+| iq iq_na at 1.2 V | 128.5 | 383.0 | 168.0 | 469.9 | at most 200, tt alone |
+
+clamp_peak and clamp_gating now hold at every crossing, with 5 mV of margin at ss_passives_low.
+lim_loop and the other blocks were not rerun at the crossings with these cells.

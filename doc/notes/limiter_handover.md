@@ -151,3 +151,25 @@ of 1.944 V at ss, unchanged, because the overshoot comes during the edge hold, a
 1.829 to 1.913 V over 30 samples at ss, 3 of them above 1.9 V (worst sample 5). lim_loop was not
 run on it.
 
+
+## 5 Merged cell
+
+With the clamp's new detector (clamp_detect.md) enabled by okd, `signoff sim
+signoff/sagharvest.toml clamp_step chain_settle --corner C` on the schematic (detector with its
+first cell's footer) gave the figures below, each corner from its own run log.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| clamp_step vrail_peak_v | at most 1.9 V | 1.804 | 1.826 | 1.807 |
+| clamp_step ishunt_pre_ok_ua | at most 1 uA | 0.033 | 0.035 | 0.037 |
+| chain_settle vrail_peak_v | at most 1.9 V | 1.791 | 1.809 | 1.775 |
+| chain_settle vref_err_pct | at most 2 % | 0.19 | 0.94 | 0.09 |
+| chain_settle step_peak_v | at most 1.9 V | 1.591 | 1.676 | 1.503 |
+| rail at 40 us, 0 dBm copy | | 1.356 | 1.421 | 1.333 |
+
+The 0 dBm copy now ends below the limit, because the detector's edge path holds the gate up after
+the first steep edge and the hand-over comes at a lower rail, which the lead path then keeps while
+the bleed walks the gate down. `signoff sim signoff/sagharvest.toml lim_dc --corner ss --samples
+30` gave a highest rail of 1.668 V (sample 1), against 1.977 V with the first detector, and `iq
+--corner tt` gave 189.7 nA. main at ff (`-j 1`, extracted core, header detector) closes the switch
+4.33 us after RF on, with ref_ok at 1.03 us, pg at 4.17 us and a rail peak of 1.238 V.

@@ -283,3 +283,32 @@ the 30 samples (worst sample 6). After the hand-over the rail stays near the coa
 the earlier cut is gone. A fast path that pulls the gate up once the rail is some percent above
 the limit, or a clamp level below 1.85 V at ss, is needed; neither was tried.
 
+
+## 7 The loop with the new clamp detector
+
+With the clamp detector of clamp_detect.md in the limiter, the operating points of lim_loop became
+fragile. The table gives `signoff sim signoff/sagharvest.toml lim_loop --corner C` on the merged
+schematic, each corner from its own run log, for the four states that were run.
+
+| Cell and deck | tt | ss | ff |
+|---|---|---|---|
+| detector with a footer, deck without guesses | DC loop gain -5.7e-7 at 0.05 uA, no margin | res_xhigh_po body overflow (detector sink) | res_xhigh_po body overflow |
+| detector with a header, deck without guesses | false point (-5289 nA at 1.6 V), no margin | body overflow (detector sink) | false onset, rail at -0.77 V |
+| footer, guesses for the regulating state | DC loop gain -5.7e-7, no margin | DC loop gain -6.7e-7, no margin | 62.3 deg, DC loop gain 0.0074 |
+| header, guesses for the regulating state | 60.1 deg | body overflow (the deck's tap string) | 62.2 deg, DC loop gain 0.0047 |
+| header, guesses also for vref, gate and tap string | 60.1 deg | 58.5 deg | DC loop gain -0.006 at 0.029 uA, no margin |
+
+The last row is the committed state. At tt and ss the worst point is 5 pF and 1 mA, with a loop
+gain at DC of 804 and 816 there and a lowest loop gain at DC over the grid of 27.8 and 42.1. At ss
+the held-rail operating points read 13.9 and 15.9 uA, a state with the gate high that the row at
+tt does not see. At ff the two lowest shunt-current rows end at 0.029 uA instead of 0.05 uA, where
+the below-limit bleed holds the gate at the edge of conduction, the loop does not regulate and its
+loop gain at DC is about zero, positive or negative by a few thousandths from run to run. The bench
+then prints no pm_deg, and limiter_pm stays pending at ff. A fix needs the bleed to stay off while
+the shunt carries the grid's lowest current, or the floor of the tail to outweigh it at ff; neither
+was run.
+
+lim_loop instantiates limiter_drive and limiter_shunt from cells/limiter.spice to break the loop
+between them, so signoff simulates the limiter there from the deck's own include and not from the
+configuration's limiter cell. That is the same schematic today; a drawn limiter would need the
+bench to take its extracted halves.

@@ -117,3 +117,12 @@ bench was rerun, as none of them uses the deck. gmin at ngspice's default of 1e-
 itl4=100 stop as before, and method=gear stopped as well at the default reltol (doc/notes/loadsw.md,
 section 5). A scratch run with rbodymod=0 in a copy of the kit's models was stopped after 7 minutes
 without a result.
+
+## 4 Failure: ff with the threshold-difference clamp
+
+With the coarse clamp's new detector (clamp_detect.md) and the limiter's second cut, the ff run
+stops again. `signoff sim signoff/sagharvest.toml rail_step --corner ff -j 1` on the merged cells
+stopped with a time step too small in every case, between 0.82 and 0.87 us (pb4 named), after the
+rail had peaked at 1.520, 1.506, 1.425 and 1.516 V in the four cases. A copy with reltol 1e-5 in the
+bench stopped at 0.826 us (node lxp of the L-match). The same command gave 1.862 V at tt on the merged cells and 1.841 V at ss on the merged cells
+with the detector's footer (met). The cause at ff was not run down.
