@@ -117,9 +117,13 @@ The rect_core configuration's own row, from the same run:
 |---|---|---|---|---|---|
 | Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, extracted core | at most 1 | 0.67398 | us | ss | met |
 
-rail_step gives no value because its ff run stops with a time step too small in the step from
--30 dBm, on the extracted core (doc/notes/loadsw.md). At tt and ss it gave 1.734 and 1.921 V in the
-same run. This row and every other miss stand in signoff/pending.
+The table above is from the run of commit ad3a03d, before the limiter's second cut. That cut
+(doc/notes/limiter_loop.md, limiter_handover.md and clamp_detect.md) changes the limiter's rows, as
+`signoff sim` runs of the merged cells show: limiter_pm 60.1 degrees at tt and 58.5 at ss, with no
+margin printed at ff (pending); clamp_peak 1.811, 1.839 and 1.804 V and clamp_gating 0.033 to
+0.037 uA at tt, ss and ff (met); chain_vref_settle 0.19, 0.94 and 0.09% (met); rail_step 1.862 V
+at tt and 1.841 V at ss, with the ff run stopping near 0.82 us (pending); main at ff switching
+4.33 us after RF on; iq 189.7 nA at tt. Every miss stands in signoff/pending.
 
 The whole-chain bench prints its sequence, which the next table gives from the same run.
 
