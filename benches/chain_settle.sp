@@ -9,6 +9,7 @@
 .include ../cells/clamp_detect.spice
 .include ../cells/pgcomp.spice
 .include ../cells/loadsw.spice
+.include controls.inc
 
 * --------------------------------------------------------------------------
 * Rectifier Norton fits, typical corner
@@ -24,25 +25,6 @@
 .param tstart  = 10n
 .param tedge   = 5n
 .param tjump   = 30u
-
-* --------------------------------------------------------------------------
-* Control blocks, wired as in the whole front end
-* --------------------------------------------------------------------------
-
-.subckt controls vrail vsw vref ref_ok pg
-xref      vrail 0 vref nbias ref_ok                 ref_beta
-xdivider  vrail 0 t_lim t_on t_off                  divider
-xlimiter  vrail 0 vref t_lim nbias ref_ok           limiter
-xpgcomp   vrail 0 vref t_on t_off nbias ref_ok pg   pgcomp
-xloadsw   vrail 0 pg vsw                            loadsw
-cwire_vref    vref    0  5f
-cwire_nbias   nbias   0  5f
-cwire_ref_ok  ref_ok  0  3f
-cwire_t_lim   t_lim   0  3f
-cwire_t_on    t_on    0  3f
-cwire_t_off   t_off   0  3f
-cwire_pg      pg      0  3f
-.ends controls
 
 * --------------------------------------------------------------------------
 * -10 dBm copy

@@ -5,8 +5,11 @@
 
 .include ../cells/ref_beta.spice
 .include ../cells/divider.spice
+.include ../cells/limiter.spice
+.include ../cells/clamp_detect.spice
 .include ../cells/pgcomp.spice
 .include ../cells/loadsw.spice
+.include controls.inc
 
 * --------------------------------------------------------------------------
 * Rail at vdd, dip to 0.3 V for 20 us with 1 us edges
@@ -20,18 +23,9 @@ crail     rail   0     10p
 * Power-good chain and its loads
 * --------------------------------------------------------------------------
 
-xref      rail 0 vref nbias ref_ok              ref_beta
-xdivider  rail 0 t_lim t_on t_off               divider
-xpgcomp   rail 0 vref t_on t_off nbias ref_ok pg pgcomp
-xloadsw   rail 0 pg vsw                         loadsw
+xcontrols rail vsw vref ref_ok pg               controls
 rload     vsw  0     1meg
 cload     vsw  0     1p
-
-* limiter inputs: its OTA gate on vref and its two unit tails on nbias
-xlim_gate lim_drain vref lim_tail 0  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim_t1   lim_tail nbias 0 0         sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlim_t2   lim_tail nbias 0 0         sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-rlim      rail lim_drain 10meg
 
 .control
 save v(rail) v(vref) v(ref_ok)

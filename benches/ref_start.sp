@@ -5,8 +5,11 @@
 
 .include ../cells/ref_beta.spice
 .include ../cells/divider.spice
+.include ../cells/limiter.spice
+.include ../cells/clamp_detect.spice
 .include ../cells/pgcomp.spice
 .include ../cells/loadsw.spice
+.include controls.inc
 
 * --------------------------------------------------------------------------
 * Rail, 0 V to vdd with a 1 us edge through 1 kOhm into 10 pF
@@ -20,22 +23,17 @@ crail     rail   0     10p
 * Reference and its loads
 * --------------------------------------------------------------------------
 
-xref      rail 0 vref nbias ref_ok              ref_beta
-xdivider  rail 0 t_lim t_on t_off               divider
-xpgcomp   rail 0 vref t_on t_off nbias ref_ok pg pgcomp
-xloadsw   rail 0 pg vsw                         loadsw
+xcontrols rail vsw vref ref_ok pg               controls
 rload     vsw  0     1meg
 cload     vsw  0     1p
 
-* limiter inputs: its OTA gate on vref and its two unit tails on nbias
-xlim_gate lim_drain vref lim_tail 0  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlim_t1   lim_tail nbias 0 0         sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlim_t2   lim_tail nbias 0 0         sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-rlim      rail lim_drain 10meg
-
 .control
 save v(rail) v(vref) v(ref_ok)
-tran 20n 100u 0 100n
+
+* Every node starts at 0 V (uic), as the rail does. The operating point at
+* a 0 V rail ran a res_xhigh_po body model of the divider out of range in
+* some mismatch samples at ss.
+tran 20n 100u 0 100n uic
 
 * final value from the last 10 us
 meas tran vref_final avg v(vref) from=90u to=100u
