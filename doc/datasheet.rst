@@ -83,7 +83,8 @@ The pins are the ports of the sagharvest subcircuit in cells/sagharvest.spice, i
      - Rectified rail, which also supplies ref_beta, the divider, the limiter, pgcomp and loadsw
    * - vsw
      - output
-     - Switched rail for the microcontroller, connected to vrail while pg is high
+     - Switched rail for the microcontroller, connected to vrail while pg is high. Its load
+       capacitance must stay small against the capacitance on vrail (section 4).
    * - pg
      - output
      - Power good, high once vrail has passed the rising threshold and ref_ok is high
@@ -136,6 +137,11 @@ The IP is specified over the conditions in the first table.
    * - Irradiance
      - dark to 3 W/m²
      - photocell model of a 7 x 7 um cell at 0.3 A/W, 14.7 pA per W/m²
+
+The switching is shown with 10 pF ∥ 1 MOhm on vrail and 1 pF ∥ 1 MOhm on vsw. The load
+capacitance on vsw must stay small against the capacitance on vrail, because closing the switch
+shares the rail's charge with it, and a load comparable to the rail's makes pg fall back each time
+the switch closes.
 
 The second table gives the sign-off corners of signoff/sagharvest.limits.toml. vdd is the rail that
 a block testbench applies with a source, and the testbenches whose rail is made by the rectifier
@@ -193,7 +199,7 @@ The rectifier rows simulate the core alone, without the limiter, so the rail is 
 at tt, 2.194 V at ss, 2.125 V at ff and 2.250 V at ff and 0 C, and at -16 dBm into 1 MOhm
 (rail_m16) the row's own figures run from 2.345 V (ss at 70 C) to 2.830 V (ss). These rows give the
 core's conversion at a rail that the IP never reaches, because in the IP the limiter shunts the
-excess. No run of the whole IP at -5 dBm into 47 kOhm has been made. The -15 dBm and -20 dBm rails
+excess. The whole IP at -5 dBm into 47 kOhm was run at tt only (section 7). The -15 dBm and -20 dBm rails
 stay inside the range (vrail_v 1.238 to 1.596 V for pce_m15 and 0.696 V for pce_m20, from the same
 run's logs).
 
@@ -430,10 +436,10 @@ diffusion, contacts, heads and spacing. The table gives its output on the cells 
      - MIM (um²)
      - Estimate (um²)
    * - ref_beta
-     - 188.3
-     - 37633.8
-     - 64.0
-     - 94632
+     - 217.0
+     - 39716.2
+     - 128.0
+     - 99987
    * - divider
      - 0.0
      - 1487.5
@@ -445,10 +451,10 @@ diffusion, contacts, heads and spacing. The table gives its output on the cells 
      - 5194.0
      - 6625
    * - clamp_detect
-     - 18.0
+     - 17.6
      - 1993.2
      - 143.9
-     - 5201
+     - 5200
    * - pgcomp
      - 84.1
      - 0.0
@@ -460,15 +466,15 @@ diffusion, contacts, heads and spacing. The table gives its output on the cells 
      - 0.0
      - 262
    * - total
-     - 551.4
-     - 41114.8
-     - 5401.9
-     - 110648
+     - 579.7
+     - 43197.3
+     - 5465.9
+     - 116002
 
-The estimate is dominated by ref_beta's res_high_po source and sense resistors and summing network
-(94,084 um² of the 110,648 um² after the factor, 85%), and next by the limiter's 71 by 71 um lead
-capacitor and the clamp detector's resistors. With the drawn core the IP comes to about 137,000 um² (0.137 mm²), estimated, without the
-wiring between the blocks.
+The estimate is dominated by ref_beta's res_high_po resistors (source, sense, start-up and fill
+resistors and the summing network, 99,291 um² of the 116,002 um² after the factor, 86%), and next
+by the limiter's 71 by 71 um lead capacitor and the clamp detector's resistors. With the drawn core
+the IP comes to about 142,000 um² (0.142 mm²), estimated, without the wiring between the blocks.
 
 9. Quiescent current
 ====================

@@ -307,9 +307,12 @@ built yet, and each stands in signoff/pending under the key named.
    * - 23
      - The reference's start-up kick ends on a fixed vref level, not on the core's balance.
      - blocks ref_start_mismatch, ref_dip_recover
-     - Not built yet.
+     - The kick stops on n1 and charges it, a rail-edge fill charges vref, dvgs and nbias, and
+       ref_start and ref_dip load vref and nbias through the limiter and comparator
+       (doc/notes/ref_beta.md, section 4).
      - ref_start with 30 samples, ref_dip, make crossings
-     - Not built. ref_start_mismatch, ref_dip_recover and crossing_ref_start stand in pending.
+     - Run (``make check``, schematic): ref_start 8.7, 10.9 and 11.1 us at tt, ss and ff, 20.0 us
+       worst of 90 samples (ss sample 23), met at four crossings; ref_dip 21.6 us at ss, pending.
    * - 24
      - The coarse clamp's diode stack spanned 1.33 to 1.87 V over the corners: 147 uA before ref_ok
        at ff and 2.007 V at ss_passives_low.
@@ -445,6 +448,5 @@ the selectable bias strength (design-review finding numbers 33 to 37).
 
 limiter_pm is met at tt and ss but gives no margin at ff, where the lowest grid rows do not
 regulate. rail_step still stops at ff with a time step too small on the extracted core once the
-new clamp is in. ref_start misses at three range crossings, and the reference's start-up on its own
-balance, the switch leakage, the brown-out, the residual and model items of section 4 and the
+new clamp is in. ref_dip misses at ss after the start-up change. The switch leakage, the brown-out, the residual and model items of section 4 and the
 selectable bias strength are not built. Each of these stands in signoff/pending.

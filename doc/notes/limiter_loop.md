@@ -308,6 +308,17 @@ then prints no pm_deg, and limiter_pm stays pending at ff. A fix needs the bleed
 the shunt carries the grid's lowest current, or the floor of the tail to outweigh it at ff; neither
 was run.
 
+With the reference's present start-up (kick stopped on n1, output fill, doc/notes/ref_beta.md) the
+same deck gives 62.3 deg at ff with a lowest DC loop gain of 0.0046, but no margin at tt, where one
+grid point reads a DC loop gain of -0.341 and the lowest point ends at 0.032 uA, and no value at
+ss, where an operating point ran a res_xhigh_po body model out of range (local `make check` run,
+each corner's run log). Guesses for the start-up nodes (kick and fill at 0 V) left tt at -1.25 and
+ss with the same overflow. A scratch copy of the tt deck with those guesses, a reset before each grid point and
+each point printed regulated at every shunt current but read DC loop gains of -1.25, -0.0008 and -0.0002 at 1 mA for three of the
+seventeen rail capacitances, although each AC run only repeats the operating point of the same
+circuit; so the operating points of this deck are not unique, and which grid point shows it moves
+with the reference's nodes. limiter_pm stays pending at tt and ss.
+
 lim_loop instantiates limiter_drive and limiter_shunt from cells/limiter.spice to break the loop
 between them, so signoff simulates the limiter there from the deck's own include and not from the
 configuration's limiter cell. That is the same schematic today; a drawn limiter would need the

@@ -16,39 +16,35 @@ its source, as long as the core resistor, so each unit drops the core's 70 mV. T
 the current error of a threshold offset by about three without adding gate capacitance on gp. The
 resistor bodies are tied to the rail. The NMOS pair keeps its units of 2.83/3.54 um (10 um²).
 
-The start-up is unchanged in kind. A rail edge lifts the kick node through a MIM capacitor, an
-injector on gp pulls the mirror on, and a stop device on vref discharges kick. The stop is now a
-weak 0.42/1.5 um low-threshold NMOS, because the four injection copies bring vref up before the core
-current has built up, and the former 2/1 um stop ended the kick at ss with the core near a third
-of its current.
+A rail edge lifts two nodes through MIM capacitors, kick and fill. While kick is high, an injector
+on gp pulls the mirror on and a PMOS source from the rail charges n1, the gate of the NMOS side,
+which carries nine NMOS gates and is fed by one mirror unit only. kick is discharged by a
+low-threshold NMOS on n1, so the kick ends once the NMOS side has caught up with the mirror. While
+fill is high, three PMOS sources from the rail charge vref, dvgs and nbias, and fill is discharged
+by a low-threshold NMOS on vref. ref_ok is the NOR of the vref detector, kick and fill.
 
 ## 2 Figures
 
-The table gives the figures of the present design from the schematic. pg_dc and ref_start come from
-`signoff sim signoff/sagharvest.toml pg_dc ref_start --samples 30` (each corner's nominal run and its
-30 samples), pg_ramp, ref_dip and ref_slow from `signoff sim signoff/sagharvest.toml pg_ramp ref_dip
-ref_slow --corner tt,ss,ff`, and iq from `signoff sim signoff/sagharvest.toml iq`. Single values were
-read from that corner's own run log, the sigma from the mismatch line that the command prints for
-each corner, and the 3-sigma bound from spec/values.csv of the same run.
+The table gives the figures of the present design from the schematic, each read from its own
+corner's run log of a local `make check` run of the present cells (2026-12-24, signoff/sagharvest.toml
+with -j 8). The sigma and the 3-sigma bound are computed from the 30 sample logs of pg_dc at each
+corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ref_start t_start_us, nominal (limit 20) | 17.4 | 13.2 | 15.0 |
-| ref_start t_start_us, worst of 30 samples | 19.8 (sample 23) | 21.8 (sample 29) | 16.1 (sample 23) |
-| ref_start t_ref_ok_us, nominal | 1.65 | 5.19 | 1.00 |
-| ref_start final vref (V), nominal | 0.472 | 0.462 | 0.478 |
-| pg_dc vref sigma over 30 samples (mV) | 10.0 | 11.8 | 8.9 |
-| pg_dc vth_rise_v, mean less 3 sigma (V, limit 0.83) | 0.863 | 0.854 | 0.861 |
-| ref_dip t_recover_us (limit 20) | 19.3 | 28.2 | 14.9 |
-| ref_slow vref_err_pct (limit 1) | 0.000 | 0.0003 | 0.0022 |
-| iq iq_na at 1.2 V (limit 200) | 160.0 | not run | not run |
+| ref_start t_start_us, nominal (limit 20) | 8.74 | 10.90 | 11.15 |
+| ref_start t_start_us, worst of 30 samples | 13.24 (sample 23) | 19.97 (sample 23) | 12.67 (sample 23) |
+| ref_start t_ref_ok_us, nominal | 1.21 | 3.19 | 0.72 |
+| ref_start final vref (V), nominal | 0.4720 | 0.4624 | 0.4744 |
+| pg_dc vref sigma over 30 samples (mV) | 9.9 | 11.7 | 8.7 |
+| pg_dc vth_rise_v, mean less 3 sigma (V, limit 0.83) | 0.861 | 0.852 | 0.866 |
+| ref_dip t_recover_us (limit 20) | 10.75 | 21.62 | 12.30 |
+| ref_slow vref_err_pct (limit 1) | 0.0001 | 0.0003 | 0.0000 |
+| iq iq_na at 1.2 V (limit 200) | 195.3 | not run | not run |
 
-The previous design (commit 2e88302) gave a vref sigma of 18.6, 21.1 and 17.4 mV at tt, ss and ff
-over the same samples (`signoff sim signoff/sagharvest.toml pg_dc pg_ramp --corner tt,ss,ff` on that
-commit) and 13.6 us in ref_start at tt (`signoff sim signoff/sagharvest.toml ref_start --corner tt`).
-Its other figures (11.8 and 15.6 us in ref_start at ss and ff, 41.1 us in ref_dip at ss, 139.7 nA in
-iq) are those of the former version of this note and of the README, not rerun here. The extra 20 nA
-of iq is the two added injection copies and the doubled diode current.
+`signoff sim benches/crossings.toml ref_start ref_dip --corner C --samples 0`, one call a corner,
+gave t_start_us of 15.72, 9.97, 13.37 and 16.78 us and t_recover_us of 16.14, 12.32, 18.16 and
+17.25 us at ss_high, ff_low, ss_passives_low and ff_passives_high.
 
 ## 3 Matching
 
@@ -62,48 +58,65 @@ start-up row under mismatch with no margin (19.998 us at ss sample 23) but left 
 ss and the 3-sigma threshold at 0.8325 V, so the 8-unit degeneration was kept.
 
 The specification's budget of 8 mV at 3 sigma for vref mismatch is not met. The 3-sigma row of the
-rising threshold (pg_rise_3sigma, 0.83 to 1.07 V) holds with 24 mV in hand at ss.
+rising threshold (pg_rise_3sigma, 0.83 to 1.07 V) holds with 21 mV in hand at ss.
 
 ## 4 Start-up
 
-Three time constants set the start-up. The gp node settles with its gate capacitance over the
-degenerated gm of the mirror, the n1 node carries the nine NMOS gates of the pair, and vref sees
-about 9 MOhm in the former network against the body capacitance of the resistor chains and the
-gates of the limiter, the comparator and the ref_ok detector. The degeneration slowed gp by about
-three. Halving the summing network with twice the current lowered both its resistance and its
-body capacitance, which brought the nominal start-up back under 20 us at every corner.
+### 4.1 The miss with the real loads
 
-The row of the project's own ref_start_mismatch (30 samples, every corner) misses at ss in 6 of 30
-samples (20.3 to 21.8 us), with every tt and ff sample met. In the worst sample the kick ends on the
-fixed vref level of the stop device while the core current is still 4% low, and the core then
-creeps up on a time constant of about 5 us. A stop on the inverted ref_ok detector node was tried
-and gave 95 and 83 us at tt and ss.
+ref_start and ref_dip loaded vref with a 4/4 um NMOS and nbias with two 1/4 um units in place of
+the limiter. With the limiter's and the comparator's own inputs wired as in sagharvest
+(benches/controls.inc), the former start-up took 29.2 us at ss against 20 us (`signoff sim
+signoff/sagharvest.toml ref_start --corner ss`, schematic; 12.6 us at tt and 13.9 us at ff). The kick
+ended on vref at about 9.5 us after the step with n1 at 0.33 V against 0.465 V final and the core
+current 64% low. n1 carries the gates of all nine NMOS units and only one mirror unit feeds it, so
+the NMOS side lags the mirror that the injector drives. After the kick the core crept up on the gp
+mode (about 5 us per e-fold at ss), vref overshot by 11.7% and then fell 8% below its final value.
 
-The core relaxes after the kick on one slow mode. In a scratch copy of ref_start.sp at tt the core
-current (the voltage on src) decays from 3.4% to 0.8% between 10 and 16 us after the step, a time
-constant of 4.0 us. An extra 100 fF on gp makes it 6.0 us and an extra 100 fF on src leaves it at
-3.7 us, and an extra 100 fF on n1 gives 4.3 us, so the mode is set by gp, with about 250 fF of PMOS
-gate capacitance behind the 10 MOhm of a degenerated diode. The start-up must therefore leave gp
-close to its final value when the kick ends. In the present design the injector has pulled gp past
-its final value before the end of the 1 us rail edge (0.56 V below the rail at tt against 0.45 V
-final, while vref is still 65% low), because vref lags the mirror current, so the stop on vref
-always ends the kick late at tt and ff. At ss and 0.8 V the same stop ends it early, with the core
-current 65% low at ss_passives_low.
+That mode is sensitive to every load on the mirror. A second unit copy with its own diode on gp,
+with no load behind it, moved the stand-in bench at ss from 13.2 to 18.2 us (scratch copy of the ss
+run), and 300 fF on nbias to 27.7 us. The start-up must therefore leave gp and n1 at their balance
+when the kick ends, whatever charges the outputs still need.
+
+### 4.2 Present start-up
+
+The kick now stops on n1 itself, through a 1/0.5 um low-threshold NMOS, and a 1/4 um lvt PMOS with
+0.8 MOhm of res_high_po charges n1 while the kick lasts. The NMOS side then reaches its balance
+about 2 us after the step at ss, and the core current is within 1% of its final value by 5 us.
+
+Ending the kick there leaves vref, dvgs and nbias far below their levels, and the unit currents
+alone charge their loads (the limiter's and comparator's inputs, the ref_ok detector and the
+resistor bodies) in about 15 us at ss. The output fill charges them from the rail until vref
+reaches the fill stop. The fill sources hang off the rail, not off gp, so they do not move the
+core's balance, and they are switched off by a rail-level fillb once fill falls.
+
+The inverters on kick and fill have a 1/0.5 um lvt NMOS, so that a 0.45 V kick, which is what a
+0.5 V return edge gives at ss after a dip, still turns the sources fully on. ref_ok also waits for
+fill, so it does not rise while vref is still being filled (section 8).
+
+The fill and n1 sources are lvt devices, because standard-Vt devices of the same size were too weak
+at ss and 0.8 V (31.7 us). Their off-state leakage at 70 C raises vref by about 0.6% at ff with a
+stiff 1.9 V rail (0.4812 V against 0.4783 V without them, scratch runs of the ff ref_start deck with
+the rail source at 1 ohm), and by 0.6 to 0.8% at ff_low and ff_passives_high. Stacking two devices
+took off only a quarter of it.
 
 ## 5 vref error on a rising rail
 
-The row chain_vref_settle (chain_settle.vref_err_pct, at most 2%) is set by the slope of the rail,
-not by the start-up overshoot. The table gives the figures of the present design from
-`signoff sim signoff/sagharvest.toml chain_settle --corner tt,ss,ff -j 2`, each read from that
-corner's run log.
+The row chain_vref_settle (chain_settle.vref_err_pct, at most 2%) is met with the present
+start-up. The table gives its figures from the same `make check` run, each read from that corner's
+run log.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vrail_peak_v (limit 1.9) | 1.665 | 1.879 | 1.613 |
-| vref_err_pct, -10 dBm copy | 1.52 | 2.25 | 0.99 |
-| vref_err_pct, 0 dBm copy | 1.59 | 1.04 | 2.02 |
-| vref_err_pct, row (limit 2) | 1.59 | 2.25 | 2.02 |
-| step_peak_v (limit 1.9) | 1.287 | 1.492 | 0.959 |
+| vrail_peak_v (limit 1.9) | 1.794 | 1.814 | 1.504 |
+| vref_err_pct, -10 dBm copy | 0.04 | 0.17 | 0.07 |
+| vref_err_pct, 0 dBm copy | 1.44 | 0.19 | 0.07 |
+| vref_err_pct, row (limit 2) | 1.44 | 0.19 | 0.07 |
+| step_peak_v (limit 1.9) | 1.627 | 1.668 | 1.361 |
+
+The rest of this section describes runs of the former start-up (commit 2e88302 and the landing
+before this change), in which the error was set by the slope of the rail. The figures of that
+design's chain_settle run were 1.59, 2.25 and 2.02% at tt, ss and ff.
 
 The rail no longer runs to 2.07 V. It rises within 1 us, is pulled back by the limiter and then
 climbs at 12 to 20 mV/us until 18 to 33 us. A replay of the same run with each copy's rail forced
@@ -176,53 +189,40 @@ chain_vref_settle stays missed, with 2.25% at ss and 2.02% at ff as its best fig
 design). The compensation can be fitted once the start-up no longer depends on the timing of the
 rail edge.
 
-## 6 Start-up variants
+## 6 Start-up attempts with the real loads
 
-The table gives ref_start's t_start_us (limit 20) for the variants that were tried. The figures
-come from scratch runs of a copy of ref_start.sp with each corner's model header, taken from the
-sign-off run folders, with no samples. Every variant is on the schematic. The present design in the
-same scratch runs gives 17.38, 13.29 and 14.87 us at tt, ss and ff, against 17.36, 13.19 and
-14.96 us from `signoff sim signoff/sagharvest.toml ref_start --corner tt,ss,ff --samples 0 -j 2`.
-The crossing corners come from `signoff sim benches/crossings.toml ref_start --corner
-ss_high,ff_low,ss_passives_low,ff_passives_high --samples 0 -j 2` for the present design. "Comp"
-is the 1000 um compensation of section 5.
+The table gives ref_start's t_start_us (limit 20) for the designs that were tried with the
+limiter's and comparator's loads. Each figure comes from a scratch run of the ref_start deck that
+`signoff sim` wrote for that corner (schematic, no samples), with the ref_beta subcircuit replaced.
+The last columns give the worst of four ss mismatch samples (1, 12, 18 and 26 of the sign-off seed,
+the slowest of the first 30-sample run) and ref_dip's recovery at ss, where they were run.
 
-| Variant | tt | ss | ff | ss_high | ff_low | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|---|---|
-| present design (sign-off runs) | 17.36 | 13.19 | 14.96 | 21.01 | 5.77 | 26.66 | 20.96 |
-| comp | 19.93 | 17.49 | 16.58 | 23.84 | 12.47 | 26.42 | 23.82 |
-| comp, injector 6 units | 18.46 | 20.39 | 16.17 | 23.49 | 16.37 | 28.76 | 23.40 |
-| comp, injector 10 units | 14.46 | 27.19 | 15.78 | 22.99 | 20.47 | 30.68 | 23.10 |
-| comp, stop 0.42/1 um | 19.69 | 11.79 | 16.43 | 23.78 | 9.27 | 27.75 | 23.74 |
-| comp, stop 0.42/2.5 um | 20.32 | 22.99 | 16.83 | 24.12 | 14.77 | 23.99 | 24.14 |
-| comp, gp clamp 2/4 um | 18.98 | 26.08 | 16.32 | 23.76 | 6.47 | 25.59 | 23.57 |
-| comp, gp clamp 8/1 um | 18.90 | 35.39 | 16.40 | 24.05 | 11.67 | 13.68 | 23.66 |
-| stop gate on dvgs | 18.87 | 20.59 | 16.04 | 22.92 | 7.78 | 28.45 | 22.58 |
-| stop gate on nbias | 17.97 | 42.39 | 16.01 | 22.07 | 8.58 | 34.47 | 21.97 |
-| injection into n1 | 20.52 | 79.98 | 14.63 | 23.51 | 15.81 | 76.19 | 19.49 |
-| gp clamp 2/0.5 um, PMOS switch | 75.24 | 69.69 | 26.48 | 82.59 | 29.46 | 57.09 | 39.03 |
+| Design | tt | ss | ff | ss_high | ff_low | ss_passives_low | ff_passives_high | ss samples | ref_dip ss |
+|---|---|---|---|---|---|---|---|---|---|
+| former start-up, stop on vref | 12.68 | 29.22 | 13.96 | 14.20 | 15.72 | 30.58 | 19.82 | | 28.2 |
+| stop on n1 alone | 22.36 | 32.22 | 18.02 | 25.58 | 20.14 | 23.88 | 25.12 | | |
+| n1 source, stop on vref | 19.60 | 30.62 | 15.12 | 21.88 | 16.68 | 22.74 | 20.46 | | |
+| kick held by a quarter gp copy against a half n1 copy | 36.94 | 55.10 | 85.26 | 52.66 | 30.36 | 37.36 | no end | | |
+| n1 source, stop on n1 | 8.72 | 22.28 | 12.32 | 22.34 | 11.86 | 17.20 | 18.76 | | |
+| the same, followers from n1 onto the outputs | 11.56 | 17.40 | 13.24 | 21.96 | 9.76 | 13.20 | 17.50 | | |
+| n1 source, stop on n1, fill of vref and dvgs | 10.32 | 15.44 | 10.80 | 18.72 | 11.22 | 14.44 | 17.74 | | |
+| the same with fill of nbias | 7.96 | 8.54 | 11.40 | 14.90 | 5.72 | 15.86 | 16.74 | 22.68 | 32.2 |
+| skewed inverters, n1 source 1/4 um | 8.78 | 10.90 | 11.34 | 15.72 | 10.08 | 13.36 | 16.84 | 12.64 | 21.8 |
+| the same, ref_ok waits for fill (present) | 8.80 | 10.94 | 11.30 | 15.66 | 10.16 | 13.34 | 16.84 | | 21.7 |
+| present, gp injector on a buffered kick | 16.26 | 23.06 | 13.80 | 19.42 | 11.20 | 17.30 | 18.74 | 24.62 | 21.9 |
+| present, n1 source on a kick node of its own | 12.48 | 12.38 | 14.20 | 18.92 | 5.26 | 7.62 | 19.56 | 12.00 | 30.4 |
 
-A weaker injector (more units of degeneration) helps tt but ends the kick too early or too weakly at
-ss, and the crossings at 1.9 V stay near 23 us. The gp clamp is an lvt PMOS diode from the rail,
-joined to gp during the kick through an lvt NMOS pass gated by kick, so that gp cannot be pulled far
-past its final value. It failed at tt because the pass device has its source on gp and loses its
-drive to the body effect, which left gp 0.63 V below the rail (0.45 V final). At ss the start took
-26 to 35 us, which was not analysed further. With the clamp switched at its source by a PMOS on an
-inverted kick instead, the clamp held gp only 0.33 V below the rail at tt, so vref stayed short of
-the stop level and the kick was still on at 80 us. A stop gated by dvgs or nbias is a mirror of the
-copy current and gives no threshold, so the kick ends on the charge that it has drawn. Injection
-into n1 through an lvt follower from the rail keeps the mirror current equal to the core current,
-but at 0.8 V the follower lifts n1 to only 0.3 V and the core stays near 15% of its current.
-
-ref_start therefore still misses at the crossing corners ss_high (21.0 us), ss_passives_low
-(26.7 us) and ff_passives_high (21.0 us), and ref_start_mismatch at ss sample 29 (21.8 us). A
-switched clamp that holds gp a little past its final value during the kick, weaker than the
-PMOS-switched device and with a switch that keeps its drive at 0.8 V, is the next step.
+The kick held by a copy comparison latched at ff: the mirror copy that held kick high grew with the
+injection it kept on, and vref settled at 0.515 V. At ff and 1.9 V the kick also held ref_ok low long
+enough for the limiter's coarse clamp to pull the bench's rail down to 0.9 V. The n1 source sizes
+were swept from 0.42/4 to 1.68/4 um and 0.6 to 1.7 MOhm, and the stop from 0.42/0.5 to 4/1.5 um; the
+figures move by several microseconds between neighbouring sizes, because any overshoot of n1 is
+followed by the slow gp mode.
 
 ## 7 ref_ok at low rails
 
-ref_ok is the NOR of the detector node and the kick node. The kick pull-down is a 2/0.5 um
-low-threshold NMOS and the pull-ups are 0.42/0.5 um, so ref_ok stays low from 0 V. The detector
+ref_ok is the NOR of the detector node, the kick node and the fill node. The kick and fill
+pull-downs are 2/0.5 um low-threshold NMOS and the pull-ups are 0.42/0.5 um, so ref_ok stays low from 0 V. The detector
 compares vref against a quarter of the unit current through four 1/4 um NMOS, and trips once vref
 is within about 10% of nominal. pg still follows the rail weakly below about 0.35 V through the
 leakage of the comparator's output inverter.
@@ -236,8 +236,21 @@ comparator, and the rising threshold of 0.840 V was ref_ok's. Eight detector dev
 0.813 V in sample 23, below the 0.83 V limit. With the present reference the comparator crosses
 first in every sample.
 
-## 8 Not run
+## 8 ref_ok and the limiter's lead plate
 
-ref_beta is not drawn, so every figure is from the schematic. The crossings of the
-ranges were run for ref_start alone, without samples. ref_slow was run at the three corners alone,
-without mismatch samples.
+The start-up brings ref_ok up sooner, 1.0 us after the end of iq's 1 us rail edge at tt when ref_ok
+followed the detector and kick alone. The limiter's lead plate is then still about 1 V below the
+rail, because only its keeper has charged the 10 pF lead capacitor so far, and closing the lead
+switch at ref_ok kicks the shunt gate to 0.65 V. On iq's held rail the gate then bleeds down at
+about 1 mV/us, so the shunt still carries part of that current in iq's window from 250 to 300 us:
+the limiter drew 73.2 nA there and iq read 214.1 nA, against 49 nA and 189.8 nA with the former
+start-up, whose ref_ok came at 1.48 us and also kicked the gate, to 0.51 V (scratch runs of the iq
+deck at tt with a 0 V source in each block's supply). With the fill in ref_ok's NOR, iq reads
+195.3 nA. The kick is the limiter's hand-over, not the reference, and stands in signoff/pending
+(limiter_lead_kick).
+
+## 9 Not run
+
+ref_beta is not drawn, so every figure is from the schematic. The crossings of the ranges were run
+for ref_start and ref_dip alone, without samples. ref_slow was run at the three corners alone,
+without mismatch samples. ref_dip was not run over mismatch samples.
