@@ -110,10 +110,11 @@ setplot const
 * --------------------------------------------------------------------------
 .ic v(xlimiter.gate)={vgate} v(xlimiter.xdrive.lead)={vlead} v(xlimiter.xdrive.top)={vtop}
 
-* The reference's start-up nodes are held idle in the operating point. Left
-* free, gmin and source stepping failed at ss and the transient fallback
-* stopped with a time step too small.
-.ic v(xref.kick)=0 v(xref.fill)=0
+* The reference's start-up nodes and ref_ok are held at their settled levels
+* in the operating point. Left free, or with kick and fill alone held, gmin
+* and source stepping failed at ss and the transient fallback stopped with a
+* time step too small.
+.ic v(xref.kick)=0 v(xref.fill)=0 v(xref.kickb)={vest} v(xref.fillb)={vest} v(ref_ok)={vest}
 
 * --------------------------------------------------------------------------
 * Bench-only lead servo
