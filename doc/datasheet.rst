@@ -184,7 +184,8 @@ mismatch samples at each corner.
 PCE is load power over available source power. A conversion figure is taken over 200 carrier cycles
 after the rail, started from its DC estimate, has settled for 2 us, and every conversion row has a
 drift row and a bias-residual row of its own that hold it to a settled state. The figures are from
-the CI sign-off run of commit ad3a03d (2026-12-24, clean clone). Worst is the figure at the corner
+the CI sign-off run of commit 9046208 (2026-12-25, clean clone), with signoff/rect_core.toml run
+alone on the same clone. Worst is the figure at the corner
 under Where, with the mismatch sample where one is named. Status is signoff's own, and "on the
 schematic" marks a row that ran with schematic control blocks. The Source column says which
 netlists each row simulated. "extracted core" is the netlist extracted from the drawn core,
@@ -203,13 +204,14 @@ excess. The whole IP at -5 dBm into 47 kOhm was run at tt only (section 7). The 
 stay inside the range (vrail_v 1.238 to 1.596 V for pce_m15 and 0.696 V for pce_m20, from the same
 run's logs).
 
-signoff/sagharvest.toml ended SIGNOFF OPEN in that run, with 49 of 55 spec items passed and both
+signoff/sagharvest.toml ended SIGNOFF FAIL in that run, with 48 of 55 spec items passed and both
 planted circuit faults caught (photocell_area_m2 by pv_units, ref_core_resistor_short by iq,
-doc/notes/faults.md). Five rows failed and rail_step_peak gave no value at ff, and each of them
-stands in signoff/pending. The model_pce row was met at every corner: the loss model's PCE at
--15 dBm was 38.744%, 41.829% and 30.650% against 38.253%, 40.298% and 29.964% for the extracted
-transistors at tt, ss and ff. signoff/rect_core.toml ended SIGNOFF PASS: DRC found no violation,
-LVS matched, and the planted layout fault (missing_cross_via) was caught by LVS.
+doc/notes/faults.md). The four rail_0dbm rows read "not measured" because the testbench's operating
+point failed at ss. The next commit holds the reference's start-up nodes at their settled levels in
+that operating point, and a ``signoff sim`` run of rail_0dbm on it gives a rail peak of 1.650, 1.675 and 1.635 V, drift of 0.0003, 0.0011 and 0.0012%, bias residuals of 0.88, 1.79 and 0.50 mV and a balance error of 1.99, 2.22 and 3.81 mV at tt, ss and ff (met, extracted core with the schematic limiter). limiter_pm,
+rail_step_peak and ref_dip_recover failed, and each stands in signoff/pending (section 11). The
+model_pce row was met at every corner. signoff/rect_core.toml ended SIGNOFF PASS: DRC found no
+violation, LVS matched, and the planted layout fault (missing_cross_via) was caught by LVS.
 
 6. Typical curves
 =================
@@ -417,8 +419,8 @@ rail twice from each log and printed no figure. The parser was mended after the 
 =======
 
 The rectifier core is drawn and measures 179.1 by 147.6 um, 26,435 um² (0.026 mm²). This is
-signoff's rect_core.area_um2 (26435.16 um²), recorded by the LVS check in the CI sign-off run of
-commit ad3a03d (build/signoff/rect_core/report.json).
+signoff's rect_core.area_um2 (26435 um²), recorded by the LVS check of signoff/rect_core.toml run
+on the clone of commit 9046208 (build/signoff/rect_core/report.json).
 
 The control blocks are not drawn, so their area is an estimate from device areas by
 scripts/area_estimate.py. It sums W x L of every MOS (the kit's W is the width over all fingers),
@@ -479,11 +481,14 @@ the IP comes to about 142,000 um² (0.142 mm²), estimated, without the wiring b
 9. Quiescent current
 ====================
 
-The reference, divider, limiter, comparator and load-switch driver together draw 160.11 nA at a
-1.2 V rail at tt (iq row, schematic, CI sign-off run of commit ad3a03d), which is 192 nW at that
-rail. The testbench holds the rail from a source, with vsw unloaded and no rectifier. The limiter's
-own share in the same run is 19.159 nA at tt (limiter_iq row, schematic). The other blocks' shares
-are not measured separately, and iq is not run at ss or ff.
+The reference, divider, limiter, comparator and load-switch driver together draw 195.27 nA at a
+1.2 V rail at tt (iq row, schematic, CI sign-off run of commit 9046208), which is 234 nW at that
+rail. The testbench holds the rail from a source, with vsw unloaded and no rectifier, and averages
+its current from 250 to 300 us after a 1 us rail edge. The limiter's own share from an operating
+point at a held 1.2 V rail is 1.82 nA at tt (limiter_iq row, schematic, same run). In iq's window the
+limiter draws more, because its shunt gate is still bleeding down after the hand-over at ref_ok
+(limiter_lead_kick in section 11). The other blocks' shares are not measured in the sign-off run,
+and iq is not run at ss or ff.
 
 10. Logic
 =========
@@ -496,8 +501,8 @@ signoff/sagharvest.toml.
 ==============
 
 The table lists what signoff/pending holds. Every miss of a row names its own corner's figure from
-the sign-off run. Besides these, the stretch row pce_m20 is missed (24.221% against 25% at tt) and
-gates nothing.
+the sign-off run of section 5. Besides these, the stretch row pce_m20 is missed (24.221% against
+25% at tt) and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -506,36 +511,33 @@ gates nothing.
    * - Item
      - State
    * - limiter_pm
-     - Phase margin 22.6 deg at ff (22.8 at tt, 23.7 at ss) against 45 deg, worst at 1 uF and 0.46 to
-       1 uA of shunt current (doc/notes/limiter_loop.md).
+     - Met at ff (62.3 deg). At tt the bench prints no margin, because one grid point reads a
+       negative loop gain at DC (-0.341), and at ss an operating point ran a res_xhigh_po body model
+       out of range, so neither gives a value. The bench's operating points are not unique
+       (doc/notes/limiter_loop.md, section 7).
    * - rail_step_peak
-     - 1.92 V at ss (1.73 V at tt) against 1.9 V on the extracted core. At ff the transient stops
-       with a time step too small in the step from -30 dBm, so ff gives no value and the cause is
-       not found (doc/notes/loadsw.md).
-   * - clamp_gating
-     - 147 uA at ff against 1 uA. The diode-stack clamp conducts from 1.33 V at ff and 70 C before
-       ref_ok, unsolved after three attempts.
+     - 1.851 V at tt and 1.893 V at ss (met) on the extracted core. At ff the transient stops with a
+       time step too small 0.11 us after the step, so ff gives no value (doc/notes/rail_step.md).
    * - ref_dip_recover
-     - 28.2 us at ss (19.3 us at tt, 14.9 us at ff) against 20 us after a dip to 0.3 V
+     - 21.6 us at ss (10.8 us at tt, 12.3 us at ff) against 20 us after a dip to 0.3 V
        (doc/notes/ref_beta.md).
-   * - ref_start_mismatch
-     - 21.8 us at ss sample 29 against 20 us (worst 19.8 us at tt sample 23, 16.1 us at ff sample 23).
-   * - chain_vref_settle
-     - 2.28% at ss (2.02% at ff, 1.59% at tt) against 2%, because the rail still walks up after the
-       limiter's hand-over (doc/notes/ref_beta.md, doc/notes/limiter_clamp.md).
    * - mismatch_conversion
      - No mismatch samples are run on main or the limiter's transient rows. rise_m10 has ten at ss
-       in CI (0.678 us worst, sample 6), and pce_m15 ten at tt and ff in ``make mismatch`` (29.76%
-       worst, ff sample 1), whose gate residuals reach 13.8 mV at ff against the 5 mV of a nominal
-       run (doc/notes/loss_model.md, section 6).
-   * - storage_charge_ff
-     - At -20 dBm and ff a 1 uF storage capacitor ends at the power-good threshold (0.924 V after
-       995 ms, pg low), because the load switch leaks 670 nA with pg low at ff and 70 C
-       (section 6).
-   * - crossing_ref_start, crossing_clamp_peak, crossing_clamp_gating
-     - At the range crossings of ``make crossings`` (schematic), ref_start misses at three
-       crossings (26.66 us worst, at ss_passives_low), clamp_step peaks at 2.007 V at
-       ss_passives_low, and clamp_gating gives 147.3 uA at ff_low and 178.6 uA at ff_passives_high
-       (doc/notes/crossings.md).
+       in CI, lim_dc thirty at every corner, and pce_m15 ten at tt and ff in ``make mismatch``.
+   * - switch_leakage, storage_charge_ff
+     - The load switch is still lvt 160/0.5 with no leakage row. At -20 dBm and ff a 1 uF storage
+       capacitor ends at the power-good threshold (0.924 V after 995 ms, pg low) in ``make sweeps``,
+       because the switch leaks 670 nA with pg low at ff and 70 C (section 6).
+   * - pv_residual_net, mim_overlap_notes, pex_diodes_count, model_parasitic_term, brownout
+     - Findings of the review of the drawn core that are not built yet (doc/design_review.rst,
+       section 4).
+   * - bias_strength
+     - The selectable bias strength is not built.
+   * - limiter_lead_kick
+     - A ref_ok soon after a 1 us rail edge closes the limiter's lead switch while the lead plate
+       is still below the rail, which kicks the shunt gate. The iq row is met (195.3 nA at tt), but
+       its window still holds part of that shunt current (doc/notes/ref_beta.md, section 8).
+   * - crossing_lim_loop
+     - lim_loop was not rerun at the four range crossings with the present limiter.
    * - extracted_photocells, inner_net_names, extract_missing_file, vdd_corner_sets
      - Findings on the tools, each with the project's own workaround in place (signoff/pending).

@@ -294,6 +294,8 @@ built yet, and each stands in signoff/pending under the key named.
      - Run (``signoff sim signoff/sagharvest.toml lim_loop --corner C``, schematic): 60.1 degrees
        at tt and 58.5 at ss, worst at 5 pF and 1 mA. At ff the bench prints no margin, because at
        the two lowest shunt-current rows the loop does not regulate (pending, limiter_pm).
+       With the reference's present start-up the CI run of 9046208 gives 62.3 degrees at ff and no
+       value at tt and ss (section 6).
    * - 22
      - lim_loop broke the loop at the tap and left the reference's rail dependence closed (loop
        gain at DC -16.9 at ff).
@@ -311,7 +313,7 @@ built yet, and each stands in signoff/pending under the key named.
        ref_start and ref_dip load vref and nbias through the limiter and comparator
        (doc/notes/ref_beta.md, section 4).
      - ref_start with 30 samples, ref_dip, make crossings
-     - Run (``make check``, schematic): ref_start 8.7, 10.9 and 11.1 us at tt, ss and ff, 20.0 us
+     - Run (CI run of 9046208, schematic): ref_start 8.7, 10.9 and 11.1 us at tt, ss and ff, 20.0 us
        worst of 90 samples (ss sample 23), met at four crossings; ref_dip 21.6 us at ss, pending.
    * - 24
      - The coarse clamp's diode stack spanned 1.33 to 1.87 V over the corners: 147 uA before ref_ok
@@ -446,7 +448,8 @@ the selectable bias strength (design-review finding numbers 33 to 37).
 6. Open points
 ==============
 
-limiter_pm is met at tt and ss but gives no margin at ff, where the lowest grid rows do not
-regulate. rail_step still stops at ff with a time step too small on the extracted core once the
-new clamp is in. ref_dip misses at ss after the start-up change. The switch leakage, the brown-out, the residual and model items of section 4 and the
-selectable bias strength are not built. Each of these stands in signoff/pending.
+limiter_pm is met at ff (62.3 deg) but gives no value at tt and ss, where lim_loop's operating points
+are not unique since the reference's start-up change (doc/notes/limiter_loop.md, section 7).
+rail_step still stops at ff with a time step too small on the extracted core. ref_dip misses at ss.
+The switch leakage, the brown-out, the residual and model items of section 4 and the selectable bias
+strength are not built. Each of these stands in signoff/pending.

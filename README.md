@@ -39,17 +39,17 @@ failed stands in signoff/pending. CI (`.ci/run`) runs `make check` on every land
 
 ## Results
 
-The table gives every row from the CI run of commit ad3a03d on a clean clone (2026-12-24, `bash
-.ci/run` with an empty HOME, which runs `signoff run` on signoff/sagharvest.toml and
-signoff/rect_core.toml; its spec/table.md). Worst is the figure at the corner named under Where.
-Status is signoff's own: a row marked "on the schematic" ran on schematic netlists of the control
-blocks, and every other row that instantiates rect_core simulated the extracted core (the pv and
-isolator benches instantiate the core's photocell and isolator subcircuits from their schematic
-files). sagharvest.toml ended SIGNOFF OPEN (49 of 55 spec items passed, both planted circuit faults
-caught), with every miss in signoff/pending, and rect_core.toml ended SIGNOFF PASS: DRC clean, LVS
-matched, the planted layout fault caught, and rise_m10 met on the extracted core. The loss model
-met model_pce at every corner (0.49 pp at tt, 1.53 pp at ss, 0.69 pp at ff). The run took 22.6
-minutes on 8 cores (doc/notes/run_times.md).
+The table gives every row from the CI run of commit 9046208 on a clean clone (2026-12-25, `bash
+.ci/run` with an empty HOME, which runs `signoff run` on signoff/sagharvest.toml; its
+spec/table.md). Worst is the figure at the corner named under Where. Status is signoff's own: a
+row marked "on the schematic" ran on schematic netlists of the control blocks, and every other row
+that instantiates rect_core simulated the extracted core (the pv and isolator benches instantiate
+the core's photocell and isolator subcircuits from their schematic files). sagharvest.toml ended
+SIGNOFF FAIL in that run (48 of 55 spec items passed, both planted circuit faults caught), because
+rail_0dbm's operating point failed at ss, so its four rows read "not measured". The following
+commit holds the reference's start-up nodes in that operating point, and `signoff sim
+signoff/sagharvest.toml rail_0dbm --corner tt,ss,ff` of it gives a rail peak of 1.650, 1.675 and 1.635 V, drift of 0.0003, 0.0011 and 0.0012%, bias residuals of 0.88, 1.79 and 0.50 mV and a balance error of 1.99, 2.22 and 3.81 mV at tt, ss and ff (met, extracted core with the schematic limiter). Every other miss
+stands in signoff/pending. The loss model met model_pce at every corner.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -59,8 +59,8 @@ minutes on 8 cores (doc/notes/run_times.md).
 | rail drift over the last 1 us of settling, -16 dBm bench | at most 1 | 0.36265 | % | tt | met |
 | PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core (over-compensation and reverse leakage) | at least 10 | 30.396 | % | ff | met |
 | rail drift over the last 1 us of settling, -5 dBm bench | at most 1 | 0.61737 | % | ss | met |
-| Rail peak at 0 dBm into 1 MOhm, PV 3 W/m2, extracted core with schematic limiter | at most 1.9 | 1.6793 | V | ss | met on the schematic |
-| rail drift over the last 1 us of settling, 0 dBm bench | at most 1 | 0.001334 | % | tt | met on the schematic |
+| Rail peak at 0 dBm into 1 MOhm, PV 3 W/m2, extracted core with schematic limiter | at most 1.9 |  | V |  | not measured |
+| rail drift over the last 1 us of settling, 0 dBm bench | at most 1 |  | % |  | not measured |
 | Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, PV bias at its operating point, extracted core | at most 1 | 0.67398 | us | ss | met |
 | PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core, slow process at 70 C | at least 15 | 24.215 | % | ss temp=70 | met |
 | rail drift over the last 1 us of settling, -15 dBm bench, slow process at 70 C | at most 1 | 0.47617 | % | ss temp=70 | met |
@@ -69,15 +69,15 @@ minutes on 8 cores (doc/notes/run_times.md).
 | Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V at -10 dBm, extracted core, slow process at 70 C | at most 1 | 0.76306 | us | ss temp=70 | met |
 | PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core, fast process at 0 C | at least 10 | 34.068 | % | ff temp=0 | met |
 | rail drift over the last 1 us of settling, -5 dBm bench, fast process at 0 C | at most 1 | 0.017331 | % | ff temp=0 | met |
-| Power-good rising threshold, untrimmed, over corners and mismatch, schematic | at least 0.83, at most 1.07 | 0.87964 | V | ss sample 23 | met on the schematic |
-| Power-good hysteresis, over corners and mismatch, schematic | at least 50, at most 150 | 123.22 | mV | ss sample 29 | met on the schematic |
-| Switch closes after the rail crosses the rising threshold, on a 0 to 1.5 V ramp over 100 us, schematic | at least 0, at most 20 | 4.5933 | us | ff | met on the schematic |
-| Reference, divider, limiter, comparator and driver together at a 1.2 V rail, typical corner, schematic | at most 200 | 160.11 | nA | tt vdd=1.2 | met on the schematic |
-| Whole chain: RF on to switched rail above 1.1 V, typical corner | at most 21 | 5.3864 | us | tt | met on the schematic |
-| Whole chain: RF on to switched rail above 1.1 V, every corner | at most 21 | 17.316 | us | ff | met on the schematic |
-| Whole chain: rail peak from RF on until the end of the run, within the 0 to 1.9 V rail range | at most 1.9 | 1.5429 | V | ss | met on the schematic |
-| Limiter loop phase margin, worst over the rail capacitance and shunt current ranges | at least 45 | 22.598 | deg | ff | missed on the schematic |
-| Reference within 1% of its final value after the rail steps from 0 V to vdd (1 us edge) | at most 20 | 17.327 | us | tt | met on the schematic |
+| Power-good rising threshold, untrimmed, over corners and mismatch, schematic | at least 0.83, at most 1.07 | 0.86662 | V | ss sample 23 | met on the schematic |
+| Power-good hysteresis, over corners and mismatch, schematic | at least 50, at most 150 | 123.6 | mV | ss sample 19 | met on the schematic |
+| Switch closes after the rail crosses the rising threshold, on a 0 to 1.5 V ramp over 100 us, schematic | at least 0, at most 20 | 4.6733 | us | ff | met on the schematic |
+| Reference, divider, limiter, comparator and driver together at a 1.2 V rail, typical corner, schematic | at most 200 | 195.27 | nA | tt vdd=1.2 | met on the schematic |
+| Whole chain: RF on to switched rail above 1.1 V, typical corner | at most 21 | 3.7925 | us | tt | met on the schematic |
+| Whole chain: RF on to switched rail above 1.1 V, every corner | at most 21 | 4.1867 | us | ss | met on the schematic |
+| Whole chain: rail peak from RF on until the end of the run, within the 0 to 1.9 V rail range | at most 1.9 | 1.4625 | V | ss | met on the schematic |
+| Limiter loop phase margin, worst over the rail capacitance and shunt current ranges | at least 45 |  | deg |  | not measured |
+| Reference within 1% of its final value after the rail steps from 0 V to vdd (1 us edge) | at most 20 | 11.147 | us | ff | met on the schematic |
 | Loss model PCE at -15 dBm against the extracted transistors, \|difference\| in percentage points | at most 3 | 1.5311 | pp | ss | met |
 | Differential S11 at 920 MHz and -15 dBm, typical corner, extracted | at most -10 | -23.59 | dB | tt | met (stretch) |
 | PCE at -20 dBm into 200 kOhm, PV 3 W/m2, typical corner | at least 25 | 24.221 | % | tt | missed (stretch) |
@@ -89,59 +89,50 @@ minutes on 8 cores (doc/notes/run_times.md).
 | Largest projected final move of a photocell or gate node, -16 dBm bench, slow process at 70 C | at most 5 | 0.87183 | mV | ss temp=70 | met |
 | Largest projected final move of a photocell or gate node, -5 dBm bench | at most 5 | 1.1186 | mV | tt | met |
 | Largest projected final move of a photocell or gate node, -5 dBm bench, fast process at 0 C | at most 5 | 0.41164 | mV | ff temp=0 | met |
-| Largest projected final move of a photocell or gate node, 0 dBm bench | at most 5 | 1.8188 | mV | ss | met on the schematic |
-| Divider tap t_lim less vref, averaged over the measured window, 0 dBm bench; holds the rail figures to the limiter's own balance | at least -5, at most 5 | 3.2432 | mV | ss | met on the schematic |
+| Largest projected final move of a photocell or gate node, 0 dBm bench | at most 5 |  | mV |  | not measured |
+| Divider tap t_lim less vref, averaged over the measured window, 0 dBm bench; holds the rail figures to the limiter's own balance | at least -5, at most 5 |  | mV |  | not measured |
 | Gate DC offset from its bias node at the -15 and -5 dBm gate swings, bias -0.3 to 2.1 V, schematic | at most 20 | 12.422 | mV | ss | met |
 | Gate DC offset from its bias node, slow process at 70 C | at most 20 | 11.692 | mV | ss temp=70 | met |
 | Gate DC offset from its bias node, fast process at 0 C | at most 20 | 12.916 | mV | ff temp=0 | met |
 | Gate-node time constant through the isolator at zero offset, 100 carrier periods | at least 110 | 2109.6 | ns | ff | met |
 | DC current drawn from the bias node, bias -0.2 to 2.1 V, 27 C | at most 1.5 | 0.00010096 | pA | tt | met |
 | Rail peak on RF steps to 0 dBm from standby, -30 dBm and -15 dBm, whole chain | at most 1.9 |  | V |  | not measured |
-| Rail peak on a 0.1 to 1 mA rectifier step from standby into 5 pF \|\| 1 MOhm | at most 1.9 | 1.8671 | V | ss | met on the schematic |
-| Peak shunt current while ref_ok is held low and the rail ramps to 1.5 V | at most 1 | 147.26 | uA | ff | missed on the schematic |
-| Limiter current at a 1.2 V rail, typical corner, schematic | at most 30 | 19.159 | nA | tt | met on the schematic |
-| Rail peak over 40 us from 0 V, control chain on the -10 and 0 dBm Norton fits, 10 pF \|\| 1 MOhm | at most 1.9 | 1.8789 | V | ss | met on the schematic |
-| Largest vref error from its final value, 20 to 40 us after the source turns on | at most 2 | 2.2768 | % | ss | missed on the schematic |
-| Rail peak over 10 us after a step from the -15 dBm to the 0 dBm Norton fit on a regulated rail | at most 1.9 | 1.4968 | V | ss | met on the schematic |
+| Rail peak on a 0.1 to 1 mA rectifier step from standby into 5 pF \|\| 1 MOhm | at most 1.9 | 1.8567 | V | tt | met on the schematic |
+| Peak shunt current while ref_ok is held low and the rail ramps to 1.5 V | at most 1 | 0.036578 | uA | ff | met on the schematic |
+| Limiter current at a 1.2 V rail, typical corner, schematic | at most 30 | 1.8207 | nA | tt | met on the schematic |
+| Rail peak over 40 us from 0 V, control chain on the -10 and 0 dBm Norton fits, 10 pF \|\| 1 MOhm | at most 1.9 | 1.8141 | V | ss | met on the schematic |
+| Largest vref error from its final value, 20 to 40 us after the source turns on | at most 2 | 1.4376 | % | tt | met on the schematic |
+| Rail peak over 10 us after a step from the -15 dBm to the 0 dBm Norton fit on a regulated rail | at most 1.9 | 1.6685 | V | ss | met on the schematic |
 | Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V at -10 dBm, every mismatch sample, extracted core | at most 1 | 0.6778 | us | ss sample 6 | met |
-| Rail with 1 mA into the limiter, reference and divider, over corners and mismatch | at most 1.9 | 1.7646 | V | tt sample 29 | met on the schematic |
-| vref against its settled value after a 100 ms rail ramp, no initial conditions | at most 1 | 6.4876e-05 | % | ss | met on the schematic |
+| Rail with 1 mA into the limiter, reference and divider, over corners and mismatch | at most 1.9 | 1.714 | V | tt sample 10 | met on the schematic |
+| vref against its settled value after a 100 ms rail ramp, no initial conditions | at most 1 | 0.0002595 | % | ss | met on the schematic |
 | ref_ok at the end of a 100 ms rail ramp, no initial conditions (lowest rail 0.8 V) | at least 0.7 | 0.79988 | V | ss | met on the schematic |
-| vref back within 1% after the rail dips to 0.3 V for 20 us, as fast as the start-up row | at most 20 | 28.15 | us | ss | missed on the schematic |
-| Power-good rising threshold, mean and 3 sigma over mismatch, every corner, schematic | at least 0.83, at most 1.07 | 0.85463 | V | ss, 3sigma of 30 samples | met on the schematic |
-| Reference within 1% of its final value after the rail step, every mismatch sample | at most 20 | 21.753 | us | ss sample 29 | missed on the schematic |
+| vref back within 1% after the rail dips to 0.3 V for 20 us, as fast as the start-up row | at most 20 | 21.623 | us | ss | missed on the schematic |
+| Power-good rising threshold, mean and 3 sigma over mismatch, every corner, schematic | at least 0.83, at most 1.07 | 0.85145 | V | ss, 3sigma of 30 samples | met on the schematic |
+| Reference within 1% of its final value after the rail step, every mismatch sample | at most 20 | 19.968 | us | ss sample 23 | met on the schematic |
 
-The rect_core configuration's own row, from the same run:
+signoff/rect_core.toml, run alone on the same clone after the CI run (`signoff run
+signoff/rect_core.toml`), ended SIGNOFF PASS: DRC clean, LVS matched, the planted layout fault
+caught, and its own row met on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, extracted core | at most 1 | 0.67398 | us | ss | met |
 
-The table above is from the run of commit ad3a03d, before the limiter's second cut. That cut
-(doc/notes/limiter_loop.md, limiter_handover.md and clamp_detect.md) changes the limiter's rows, as
-`signoff sim` runs of the merged cells show: limiter_pm 60.1 degrees at tt and 58.5 at ss, with no
-margin printed at ff (pending); clamp_peak 1.811, 1.839 and 1.804 V and clamp_gating 0.033 to
-0.037 uA at tt, ss and ff (met); chain_vref_settle 0.19, 0.94 and 0.09% (met); rail_step 1.862 V
-at tt and 1.841 V at ss, with the ff run stopping near 0.82 us (pending); main at ff switching
-4.33 us after RF on; iq 189.7 nA at tt. Every miss stands in signoff/pending.
-
 The whole-chain bench prints its sequence, which the next table gives from the same run.
 
 | Corner | Rail at 1.1 V | ref_ok | pg | vsw at 1.1 V | Rail peak |
 |---|---|---|---|---|---|
-| tt | 0.68 us | 1.18 us | 5.11 us | 5.39 us | 1.44 V |
-| ss | 0.71 us | 1.42 us | 4.57 us | 4.82 us | 1.54 V |
-| ff | 0.82 us | 1.05 us | 11.34 us | 17.32 us | 1.23 V |
+| tt | 0.69 us | 0.99 us | 3.60 us | 3.79 us | 1.33 V |
+| ss | 0.72 us | 1.23 us | 3.99 us | 4.19 us | 1.46 V |
+| ff | 1.30 us | 0.81 us | 3.27 us | 3.42 us | 1.29 V |
 
-Times are from RF on, and the rail peak covers the run up to 0.5 us after the switch closes. The late
-switch at ff is the limiter's hand-over. A separate ff run of the same deck with the limiter's nodes
-saved (`signoff sim`, extracted core) had the rail fall to 0.86 V at ref_ok and walk up to the pg threshold at about 17 mV/us
-(doc/notes/limiter_clamp.md).
+Times are from RF on, and the rail peak covers the run up to 0.5 us after the switch closes.
 
 ![Whole-chain start-up at tt](doc/plots/main_tt.png)
 
-The plot is made by scripts/plot_main.py from the waveforms that benches/main.sp wrote in the CI
-run of 2026-12-23 (tt, extracted core), whose main figures equal this run's at every corner.
+The plot is made by scripts/plot_main.py from the waveforms that benches/main.sp wrote at tt in the
+CI run of commit 9046208 (extracted core, schematic control blocks).
 
 ## Loss model
 

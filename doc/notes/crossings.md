@@ -47,12 +47,14 @@ are leakage and not a miss.
 
 ## 3 Misses
 
-Three rows miss at a crossing.
+Three rows missed at a crossing in that run.
 
-- ref_start takes 26.7 us at ss_passives_low, 21.0 us at ss_high and 21.0 us at ff_passives_high.
-  The stop on vref ends the kick early at 0.8 V and ss, with the core current 65% low at
-  ss_passives_low, and late at the other corners. Eleven start-up variants were run and none held
-  every corner and crossing (doc/notes/ref_beta.md, section 4).
+- ref_start took 26.7 us at ss_passives_low, 21.0 us at ss_high and 21.0 us at ff_passives_high
+  with the former start-up, whose stop on vref ended the kick early at 0.8 V and ss and late at the
+  other corners. With the present start-up and the limiter's own loads (doc/notes/ref_beta.md,
+  section 4), `signoff sim benches/crossings.toml ref_start ref_dip --corner C --samples 0` gives
+  15.72, 9.97, 13.37 and 16.78 us at ss_high, ff_low, ss_passives_low and ff_passives_high (met),
+  and ref_dip 16.14, 12.32, 18.16 and 17.25 us. The other blocks of the table were not rerun.
 - clamp_step peaks at 2.007 V at ss_passives_low, on the 0.3 mA step. Its cause was not run down.
   A lower sink resistance needs more detector current for the same trip voltage, which points at
   the level detector's 10 MOhm res_xhigh_po sink.

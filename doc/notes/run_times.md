@@ -1,5 +1,10 @@
 # Run times
 
+The CI run of commit 9046208 on a clean clone (2026-12-25, `bash .ci/run`, empty HOME) took
+46.3 minutes of wall time and 320 CPU minutes, over the 30-minute aim. Up to five other ngspice runs
+of the same session shared the machine for most of it, so the run was not timed alone; the table
+below is from the earlier run.
+
 The whole CI run of commit ad3a03d on a clean clone (2026-12-24, `bash .ci/run` on this 8-core
 machine, empty HOME) took 22.6 minutes of wall time, within the 30-minute aim, and about 156 CPU
 minutes in its simulation runs, one ngspice thread a run. The unit tests (2.5 minutes) run beside
