@@ -42,6 +42,13 @@ cwire_tap tap   bot     5f
 * limiter's gate drive and its shunt are instantiated apart, with the
 * injection between them.
 
+* The drive's ref_ok input is its own supply: every point is taken with the
+* reference valid, where ref_ok sits at the rail through the reference's
+* NOR. Fed from that NOR, the enable closed a loop through fill, ref_ok and
+* the whole limiter inside each operating-point search, and at tt the
+* search for the 1 mA point failed every homotopy (doc/notes/limiter_loop.md,
+* section 8). The reference's own ref_ok output is left unloaded.
+
 * voltage-injection copy
 inortv   0       railv   {inorton}
 rnortv   railv   0       10k
@@ -49,7 +56,7 @@ crailv   railv   0       {crail}
 vlimv    railv   vddv    0
 xrefv    railv   0       vrefv nbiasv okv   ref_beta
 xdivv    railv   tapv    0     tapstring
-xdrivev  vddv    0       vrefv tapv nbiasv okv gatedv repv limiter_drive
+xdrivev  vddv    0       vrefv tapv nbiasv vddv gatedv repv limiter_drive
 xshuntv  vddv    0       gatesv repv        limiter_shunt
 vinj     gatedv  gatesv  dc 0 ac 1
 
@@ -60,7 +67,7 @@ craili   raili   0       {crail}
 vlimi    raili   vddi    0
 xrefi    raili   0       vrefi nbiasi oki   ref_beta
 xdivi    raili   tapi    0     tapstring
-xdrivei  vddi    0       vrefi tapi nbiasi oki gatedi repi limiter_drive
+xdrivei  vddi    0       vrefi tapi nbiasi vddi gatedi repi limiter_drive
 xshunti  vddi    0       gatesi repi        limiter_shunt
 vprobe   gatedi  gatesi  dc 0
 iinj     0       gatesi  dc 0 ac 1
@@ -80,7 +87,52 @@ iinj     0       gatesi  dc 0 ac 1
 .nodeset v(vrefv)=0.47 v(vrefi)=0.47 v(gatedv)=0.5 v(gatesv)=0.5 v(gatedi)=0.5 v(gatesi)=0.5
 .nodeset v(xdivv.upper1)=1.26 v(xdivi.upper1)=1.26 v(xdivv.upper2)=0.87 v(xdivi.upper2)=0.87
 
+* Guesses for every other node of the gate drive, rounded to 10 mV from an
+* operating point of this deck at tt with 1 mA in the shunt. With the ones
+* above only, the onset point at tt settled on a false state with every node
+* negative (rail -0.82 V); with guesses for the drive's main nodes or for its
+* stacks alone it still did, with all of them it did not.
+* hand-over and clamp, idle with ref_ok high
+.nodeset v(xdrivev.okhb)=1.65 v(xdrivev.okh)=0 v(xdrivev.pen)=1.52 v(xdrivev.pmid)=1.47 v(xdrivev.hmid)=0
+.nodeset v(xdrivei.okhb)=1.65 v(xdrivei.okh)=0 v(xdrivei.pen)=1.52 v(xdrivei.pmid)=1.47 v(xdrivei.hmid)=0
+* replica and floor mirrors
+.nodeset v(xdrivev.pb)=0.44 v(xdrivev.pf)=0.95 v(xdrivev.fsw)=0.95 v(xdrivev.fs1)=0.07
+.nodeset v(xdrivev.fs2)=0.04 v(xdrivev.fs3)=0.03 v(xdrivev.fs4)=0.02 v(xdrivev.fs5)=0.02
+.nodeset v(xdrivev.fs6)=0.01 v(xdrivev.fs7)=0
+.nodeset v(xdrivei.pb)=0.44 v(xdrivei.pf)=0.95 v(xdrivei.fsw)=0.95 v(xdrivei.fs1)=0.07
+.nodeset v(xdrivei.fs2)=0.04 v(xdrivei.fs3)=0.03 v(xdrivei.fs4)=0.02 v(xdrivei.fs5)=0.02
+.nodeset v(xdrivei.fs6)=0.01 v(xdrivei.fs7)=0
+* tail stacks
+.nodeset v(xdrivev.rt1)=1.44 v(xdrivev.rt2)=1.48 v(xdrivev.rt3)=1.50 v(xdrivev.rt4)=1.52
+.nodeset v(xdrivev.rt5)=1.54 v(xdrivev.rt6)=1.55 v(xdrivev.rt7)=1.57 v(xdrivev.rt8)=1.58
+.nodeset v(xdrivev.rt9)=1.59 v(xdrivev.rt10)=1.60 v(xdrivev.rt11)=1.61 v(xdrivev.rt12)=1.62
+.nodeset v(xdrivev.rt13)=1.63 v(xdrivev.rt14)=1.63 v(xdrivev.rt15)=1.64
+.nodeset v(xdrivev.ft1)=1.58 v(xdrivev.ft2)=1.60 v(xdrivev.ft3)=1.62 v(xdrivev.ft4)=1.63
+.nodeset v(xdrivev.ft5)=1.63 v(xdrivev.ft6)=1.64 v(xdrivev.ft7)=1.65
+.nodeset v(xdrivei.rt1)=1.44 v(xdrivei.rt2)=1.48 v(xdrivei.rt3)=1.50 v(xdrivei.rt4)=1.52
+.nodeset v(xdrivei.rt5)=1.54 v(xdrivei.rt6)=1.55 v(xdrivei.rt7)=1.57 v(xdrivei.rt8)=1.58
+.nodeset v(xdrivei.rt9)=1.59 v(xdrivei.rt10)=1.60 v(xdrivei.rt11)=1.61 v(xdrivei.rt12)=1.62
+.nodeset v(xdrivei.rt13)=1.63 v(xdrivei.rt14)=1.63 v(xdrivei.rt15)=1.64
+.nodeset v(xdrivei.ft1)=1.58 v(xdrivei.ft2)=1.60 v(xdrivei.ft3)=1.62 v(xdrivei.ft4)=1.63
+.nodeset v(xdrivei.ft5)=1.63 v(xdrivei.ft6)=1.64 v(xdrivei.ft7)=1.65
+* OTA
+.nodeset v(xdrivev.tail)=1.35 v(xdrivev.in1_1)=1.30 v(xdrivev.in1_2)=1.32 v(xdrivev.in1_3)=1.34
+.nodeset v(xdrivev.in2_1)=1.30 v(xdrivev.in2_2)=1.32 v(xdrivev.in2_3)=1.34 v(xdrivev.n3)=0.43
+.nodeset v(xdrivev.dmp)=0.02 v(xdrivev.dref)=0.53
+.nodeset v(xdrivei.tail)=1.35 v(xdrivei.in1_1)=1.30 v(xdrivei.in1_2)=1.32 v(xdrivei.in1_3)=1.34
+.nodeset v(xdrivei.in2_1)=1.30 v(xdrivei.in2_2)=1.32 v(xdrivei.in2_3)=1.34 v(xdrivei.n3)=0.43
+.nodeset v(xdrivei.dmp)=0.02 v(xdrivei.dref)=0.53
+* lead and edge holds
+.nodeset v(xdrivev.top)=1.65 v(xdrivev.lead)=0.5 v(xdrivev.edge)=0.71 v(xdrivev.wmid)=0.71
+.nodeset v(xdrivev.awmid)=0 v(xdrivev.awlim)=0
+.nodeset v(xdrivei.top)=1.65 v(xdrivei.lead)=0.5 v(xdrivei.edge)=0.71 v(xdrivei.wmid)=0.71
+.nodeset v(xdrivei.awmid)=0 v(xdrivei.awlim)=0
+
 .control
+* No transient fallback: a point whose operating point is not found fails
+* the run. ngspice's default fallback integrates 10 us from 0 V and takes
+* that state, which at tt gave unsettled points (rail 0.47 V at 1 mA).
+optran 1 1 1 0 0 0
 save v(gatedv) v(gatesv) v(railv) i(vprobe) i(vlimv)
 
 * ------------------------------------------------------------------------
@@ -112,6 +164,17 @@ op
 setplot const
 let vonset = op1.v(railv)
 destroy all
+
+* Every operating point must sit on the regulating rail. A rail outside 1.4
+* to 1.9 V is a false state of the search, and the run then prints no
+* margin.
+let bad_points = 0
+if vonset < 1.4
+  let bad_points = bad_points + 1
+end
+if vonset > 1.9
+  let bad_points = bad_points + 1
+end
 
 * ------------------------------------------------------------------------
 * Grid: shunt current 0.05 uA to 1 mA and rail capacitance 5 pF to 1 uF,
@@ -150,8 +213,15 @@ while k < 14
     setplot const
     let inew = inew + itarget - op1.i(vlimv)
     let ishunt = op1.i(vlimv)
+    let vpoint = op1.v(railv)
     destroy all
     let pass = pass + 1
+  end
+  if vpoint < 1.4
+    let bad_points = bad_points + 1
+  end
+  if vpoint > 1.9
+    let bad_points = bad_points + 1
   end
   if 1e6*ishunt < ishunt_min_ua
     let ishunt_min_ua = 1e6*ishunt
@@ -226,6 +296,11 @@ print ishunt_min_ua ishunt_max_ua loop_dc_min
 * A loop gain at DC that is not positive at any grid point means that
 * another loop is closed through the gate, so no margin of this grid is
 * valid. pm_deg is then not printed and the row fails as unmeasured.
+print bad_points
+if bad_points > 0
+  let loop_dc_min = -1
+  echo "operating points off the regulating rail: $&bad_points"
+end
 if loop_dc_min > 0
   print pm_deg pm_loop_dc pm_crail_pf pm_ishunt_ua pm_fc_hz pm_rnorton_k pm_points
 else

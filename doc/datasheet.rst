@@ -510,11 +510,6 @@ the sign-off run of section 5. Besides these, the stretch row pce_m20 is missed 
 
    * - Item
      - State
-   * - limiter_pm
-     - Met at ff (62.3 deg). At tt the bench prints no margin, because one grid point reads a
-       negative loop gain at DC (-0.341), and at ss an operating point ran a res_xhigh_po body model
-       out of range, so neither gives a value. The bench's operating points are not unique
-       (doc/notes/limiter_loop.md, section 7).
    * - rail_step_peak
      - 1.851 V at tt and 1.893 V at ss (met) on the extracted core. At ff the transient stops with a
        time step too small 0.11 us after the step, so ff gives no value (doc/notes/rail_step.md).

@@ -291,11 +291,10 @@ built yet, and each stands in signoff/pending under the key named.
        seven twins), and the tail follows the shunt current through a replica unit of the shunt
        (doc/notes/limiter_loop.md).
      - lim_loop at every corner
-     - Run (``signoff sim signoff/sagharvest.toml lim_loop --corner C``, schematic): 60.1 degrees
-       at tt and 58.5 at ss, worst at 5 pF and 1 mA. At ff the bench prints no margin, because at
-       the two lowest shunt-current rows the loop does not regulate (pending, limiter_pm).
-       With the reference's present start-up the CI run of 9046208 gives 62.3 degrees at ff and no
-       value at tt and ss (section 6).
+     - Run (``signoff sim signoff/sagharvest.toml lim_loop --corner C``, schematic, with the
+       reference's present start-up and the bench's operating-point fix of
+       doc/notes/limiter_loop.md, section 8): 60.18 degrees at tt, 58.60 at ss and 62.37 at ff,
+       worst at 5 pF and 1 mA at each (met).
    * - 22
      - lim_loop broke the loop at the tap and left the reference's rail dependence closed (loop
        gain at DC -16.9 at ff).
@@ -303,9 +302,9 @@ built yet, and each stands in signoff/pending under the key named.
      - The loop is broken at the shunt gate, and the bench prints the loop gain at DC; a grid
        point whose loop gain at DC is not positive leaves pm_deg unprinted, so the row fails.
      - lim_loop prints pm_loop_dc and loop_dc_min
-     - Run: the loop gain at DC at the worst point is 804 at tt and 816 at ss, and its lowest
-       over the grid 27.8 at tt and 42.1 at ss. At ff it is -0.006 at 0.029 uA, where the
-       below-limit bleed holds the gate, so the row fails as unmeasured there.
+     - Run (same runs as row 21): the loop gain at DC at the worst point is 804 at tt, 816 at ss
+       and 780 at ff, and its lowest over the grid 27.8, 42.1 and 0.0046. At ff the lowest is at
+       0.029 uA, where the below-limit bleed holds the gate at the edge of conduction.
    * - 23
      - The reference's start-up kick ends on a fixed vref level, not on the core's balance.
      - blocks ref_start_mismatch, ref_dip_recover
@@ -448,8 +447,6 @@ the selectable bias strength (design-review finding numbers 33 to 37).
 6. Open points
 ==============
 
-limiter_pm is met at ff (62.3 deg) but gives no value at tt and ss, where lim_loop's operating points
-are not unique since the reference's start-up change (doc/notes/limiter_loop.md, section 7).
 rail_step still stops at ff with a time step too small on the extracted core. ref_dip misses at ss.
 The switch leakage, the brown-out, the residual and model items of section 4 and the selectable bias
 strength are not built. Each of these stands in signoff/pending.

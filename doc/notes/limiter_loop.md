@@ -308,18 +308,63 @@ then prints no pm_deg, and limiter_pm stays pending at ff. A fix needs the bleed
 the shunt carries the grid's lowest current, or the floor of the tail to outweigh it at ff; neither
 was run.
 
-With the reference's present start-up (kick stopped on n1, output fill, doc/notes/ref_beta.md) the
-same deck gives 62.3 deg at ff with a lowest DC loop gain of 0.0046, but no margin at tt, where one
-grid point reads a DC loop gain of -0.341 and the lowest point ends at 0.032 uA, and no value at
-ss, where an operating point ran a res_xhigh_po body model out of range (local `make check` run,
-each corner's run log). Guesses for the start-up nodes (kick and fill at 0 V) left tt at -1.25 and
-ss with the same overflow. A scratch copy of the tt deck with those guesses, a reset before each grid point and
-each point printed regulated at every shunt current but read DC loop gains of -1.25, -0.0008 and -0.0002 at 1 mA for three of the
-seventeen rail capacitances, although each AC run only repeats the operating point of the same
-circuit; so the operating points of this deck are not unique, and which grid point shows it moves
-with the reference's nodes. limiter_pm stays pending at tt and ss.
+With the reference's start-up of doc/notes/ref_beta.md (kick stopped on n1, output fill) the same
+deck gave 62.3 deg at ff but no margin at tt, where one grid point read a DC loop gain of -0.341 and
+the lowest point ended at 0.032 uA, and no value at ss, where an operating point ran a res_xhigh_po
+body model out of range (local `make check` run, each corner's run log). Section 8 gives the cause
+and the fix.
 
 lim_loop instantiates limiter_drive and limiter_shunt from cells/limiter.spice to break the loop
 between them, so signoff simulates the limiter there from the deck's own include and not from the
 configuration's limiter cell. That is the same schematic today; a drawn limiter would need the
 bench to take its extracted halves.
+
+## 8 Operating points that ngspice did not find
+
+Cause, from scratch copies of the tt and ss decks of the run above, with each point's operating
+point printed for both copies of the loop:
+
+- At tt the 1 mA point failed the direct Newton iteration, both gmin homotopies and source stepping.
+  ngspice then fell back on its default transient operating point (10 us from 0 V) and took its
+  unsettled end state: rail 0.47 V, shunt 14 nA, at the 1 mA target. 21 of the run's operating
+  points at tt and 3 at ss came from that fallback. Its end state depends on the rail capacitance
+  of the preceding AC run, which is why the same point gave different DC loop gains from one
+  capacitance to the next. At ss the search for the 1.08 uA point ended with the rail at -0.90 V and the
+  later passes of that point went on from there.
+- With the reference's fill input removed from the NOR that makes ref_ok, the 1 mA point at tt
+  converged (true gmin stepping); with either half of that input it also did; with the fill sources
+  removed it did not. So the search fails on the loop that the enable closes through fill, ref_ok,
+  the limiter's hand-over and the rail, not on the fill itself. KLU instead of Sparse, a gmin of
+  1e-12 or 1e-13, or more gmin or source steps each moved which points failed (the KLU run still
+  failed 37 points at tt).
+
+Fix, in benches/lim_loop.sp only (the cells are unchanged):
+
+1. The drive's ref_ok input is tied to its own supply. Every point is taken with the reference
+   valid, where ref_ok sits at the rail through the NOR's PMOS stack, so the bench's small-signal
+   circuit is the same; the reference's ref_ok output is left unloaded.
+2. `optran 1 1 1 0 0 0` turns the transient fallback off, so a point whose operating point is not
+   found ends in an ngspice error, which signoff reports as a run with no value.
+3. With (1) and (2) the onset point at tt settled on a false state with every node negative (rail
+   -0.82 V, limiter current 114 uA). Guesses for every node of the gate drive (rounded from a 1 mA
+   operating point of the deck at tt) removed it; guesses for the drive's main nodes alone, or for
+   its stacks alone, did not.
+4. The deck counts every onset or grid point whose final rail lies outside 1.4 to 1.9 V
+   (bad_points) and then prints no margin.
+
+Results, `signoff sim signoff/sagharvest.toml lim_loop --corner C`, schematic, each corner from its
+own run log:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| pm_deg | 60.18 | 58.60 | 62.37 |
+| worst point | 5 pF, 1 mA | 5 pF, 1 mA | 5 pF, 1 mA |
+| DC loop gain there | 804 | 816 | 780 |
+| lowest DC loop gain of the grid | 27.8 | 42.1 | 0.0046 |
+| lowest shunt current | 0.050 uA | 0.050 uA | 0.029 uA |
+| points with a unity crossing | 238 | 238 | 204 |
+| bad_points, transient fallbacks | 0, 0 | 0, 0 | 0, 0 |
+
+limiter_pm is met at the three corners. The ff grid still ends its two lowest rows at 0.029 uA,
+where the loop barely regulates (section 7).
+
