@@ -184,8 +184,8 @@ mismatch samples at each corner.
 PCE is load power over available source power. A conversion figure is taken over 200 carrier cycles
 after the rail, started from its DC estimate, has settled for 2 us, and every conversion row has a
 drift row and a bias-residual row of its own that hold it to a settled state. The figures are from
-the CI sign-off run of commit 9046208 (2026-12-25, clean clone), with signoff/rect_core.toml run
-alone on the same clone. Worst is the figure at the corner
+the CI sign-off run of commit c917523 (2026-12-25, clean clone, empty HOME), which runs
+signoff/sagharvest.toml and then signoff/rect_core.toml. Worst is the figure at the corner
 under Where, with the mismatch sample where one is named. Status is signoff's own, and "on the
 schematic" marks a row that ran with schematic control blocks. The Source column says which
 netlists each row simulated. "extracted core" is the netlist extracted from the drawn core,
@@ -204,14 +204,12 @@ excess. The whole IP at -5 dBm into 47 kOhm was run at tt only (section 7). The 
 stay inside the range (vrail_v 1.238 to 1.596 V for pce_m15 and 0.696 V for pce_m20, from the same
 run's logs).
 
-signoff/sagharvest.toml ended SIGNOFF FAIL in that run, with 48 of 55 spec items passed and both
+signoff/sagharvest.toml ended SIGNOFF OPEN in that run, with 53 of 55 spec items passed and both
 planted circuit faults caught (photocell_area_m2 by pv_units, ref_core_resistor_short by iq,
-doc/notes/faults.md). The four rail_0dbm rows read "not measured" because the testbench's operating
-point failed at ss. The next commit holds the reference's start-up nodes at their settled levels in
-that operating point, and a ``signoff sim`` run of rail_0dbm on it gives a rail peak of 1.650, 1.675 and 1.635 V, drift of 0.0003, 0.0011 and 0.0012%, bias residuals of 0.88, 1.79 and 0.50 mV and a balance error of 1.99, 2.22 and 3.81 mV at tt, ss and ff (met, extracted core with the schematic limiter). limiter_pm,
-rail_step_peak and ref_dip_recover failed, and each stands in signoff/pending (section 11). The
-model_pce row was met at every corner. signoff/rect_core.toml ended SIGNOFF PASS: DRC found no
-violation, LVS matched, and the planted layout fault (missing_cross_via) was caught by LVS.
+doc/notes/faults.md). rail_step_peak (no value at ff) and ref_dip_recover (21.6 us at ss) failed,
+and each stands in signoff/pending (section 11). The model_pce row was met at every corner.
+signoff/rect_core.toml ended SIGNOFF PASS: DRC found no violation, LVS matched, and the planted
+layout fault (missing_cross_via) was caught by LVS.
 
 6. Typical curves
 =================
@@ -420,7 +418,7 @@ rail twice from each log and printed no figure. The parser was mended after the 
 
 The rectifier core is drawn and measures 179.1 by 147.6 um, 26,435 um² (0.026 mm²). This is
 signoff's rect_core.area_um2 (26435 um²), recorded by the LVS check of signoff/rect_core.toml run
-on the clone of commit 9046208 (build/signoff/rect_core/report.json).
+in the CI run of commit c917523 (build/signoff/rect_core/report.json).
 
 The control blocks are not drawn, so their area is an estimate from device areas by
 scripts/area_estimate.py. It sums W x L of every MOS (the kit's W is the width over all fingers),
@@ -482,7 +480,7 @@ the IP comes to about 142,000 um² (0.142 mm²), estimated, without the wiring b
 ====================
 
 The reference, divider, limiter, comparator and load-switch driver together draw 195.27 nA at a
-1.2 V rail at tt (iq row, schematic, CI sign-off run of commit 9046208), which is 234 nW at that
+1.2 V rail at tt (iq row, schematic, CI sign-off run of commit c917523), which is 234 nW at that
 rail. The testbench holds the rail from a source, with vsw unloaded and no rectifier, and averages
 its current from 250 to 300 us after a 1 us rail edge. The limiter's own share from an operating
 point at a held 1.2 V rail is 1.82 nA at tt (limiter_iq row, schematic, same run). In iq's window the
@@ -532,7 +530,5 @@ the sign-off run of section 5. Besides these, the stretch row pce_m20 is missed 
      - A ref_ok soon after a 1 us rail edge closes the limiter's lead switch while the lead plate
        is still below the rail, which kicks the shunt gate. The iq row is met (195.3 nA at tt), but
        its window still holds part of that shunt current (doc/notes/ref_beta.md, section 8).
-   * - crossing_lim_loop
-     - lim_loop was not rerun at the four range crossings with the present limiter.
    * - extracted_photocells, inner_net_names, extract_missing_file, vdd_corner_sets
      - Findings on the tools, each with the project's own workaround in place (signoff/pending).

@@ -39,17 +39,16 @@ failed stands in signoff/pending. CI (`.ci/run`) runs `make check` on every land
 
 ## Results
 
-The table gives every row from the CI run of commit 9046208 on a clean clone (2026-12-25, `bash
-.ci/run` with an empty HOME, which runs `signoff run` on signoff/sagharvest.toml; its
-spec/table.md). Worst is the figure at the corner named under Where. Status is signoff's own: a
-row marked "on the schematic" ran on schematic netlists of the control blocks, and every other row
-that instantiates rect_core simulated the extracted core (the pv and isolator benches instantiate
-the core's photocell and isolator subcircuits from their schematic files). sagharvest.toml ended
-SIGNOFF FAIL in that run (48 of 55 spec items passed, both planted circuit faults caught), because
-rail_0dbm's operating point failed at ss, so its four rows read "not measured". The following
-commit holds the reference's start-up nodes in that operating point, and `signoff sim
-signoff/sagharvest.toml rail_0dbm --corner tt,ss,ff` of it gives a rail peak of 1.650, 1.675 and 1.635 V, drift of 0.0003, 0.0011 and 0.0012%, bias residuals of 0.88, 1.79 and 0.50 mV and a balance error of 1.99, 2.22 and 3.81 mV at tt, ss and ff (met, extracted core with the schematic limiter). Every other miss
-stands in signoff/pending. The loss model met model_pce at every corner.
+The table gives every row from the CI run of commit c917523 on a clean clone (2026-12-25, `bash
+.ci/run` with an empty HOME, which runs `signoff run` on signoff/sagharvest.toml and then on
+signoff/rect_core.toml; each one's spec/table.md). Worst is the figure at the corner named under
+Where. Status is signoff's own: a row marked "on the schematic" ran on schematic netlists of the
+control blocks, and every other row that instantiates rect_core simulated the extracted core (the
+pv and isolator benches instantiate the core's photocell and isolator subcircuits from their
+schematic files). sagharvest.toml ended SIGNOFF OPEN in that run: 53 of 55 spec items passed, both
+planted circuit faults were caught, and the two misses, rail_step_peak (no value at ff) and
+ref_dip_recover (21.6 us at ss), stand in signoff/pending. The PCE row at -20 dBm is a stretch row
+and gates nothing. The loss model met model_pce at every corner.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -59,8 +58,8 @@ stands in signoff/pending. The loss model met model_pce at every corner.
 | rail drift over the last 1 us of settling, -16 dBm bench | at most 1 | 0.36265 | % | tt | met |
 | PCE at -5 dBm into 47 kOhm, PV 3 W/m2, extracted core (over-compensation and reverse leakage) | at least 10 | 30.396 | % | ff | met |
 | rail drift over the last 1 us of settling, -5 dBm bench | at most 1 | 0.61737 | % | ss | met |
-| Rail peak at 0 dBm into 1 MOhm, PV 3 W/m2, extracted core with schematic limiter | at most 1.9 |  | V |  | not measured |
-| rail drift over the last 1 us of settling, 0 dBm bench | at most 1 |  | % |  | not measured |
+| Rail peak at 0 dBm into 1 MOhm, PV 3 W/m2, extracted core with schematic limiter | at most 1.9 | 1.6753 | V | ss | met on the schematic |
+| rail drift over the last 1 us of settling, 0 dBm bench | at most 1 | 0.0011649 | % | ff | met on the schematic |
 | Rail from 0 V into 10 pF \|\| 1 MOhm passes 1.1 V after RF on at -10 dBm, PV bias at its operating point, extracted core | at most 1 | 0.67398 | us | ss | met |
 | PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core, slow process at 70 C | at least 15 | 24.215 | % | ss temp=70 | met |
 | rail drift over the last 1 us of settling, -15 dBm bench, slow process at 70 C | at most 1 | 0.47617 | % | ss temp=70 | met |
@@ -76,7 +75,7 @@ stands in signoff/pending. The loss model met model_pce at every corner.
 | Whole chain: RF on to switched rail above 1.1 V, typical corner | at most 21 | 3.7925 | us | tt | met on the schematic |
 | Whole chain: RF on to switched rail above 1.1 V, every corner | at most 21 | 4.1867 | us | ss | met on the schematic |
 | Whole chain: rail peak from RF on until the end of the run, within the 0 to 1.9 V rail range | at most 1.9 | 1.4625 | V | ss | met on the schematic |
-| Limiter loop phase margin, worst over the rail capacitance and shunt current ranges | at least 45 |  | deg |  | not measured |
+| Limiter loop phase margin, worst over the rail capacitance and shunt current ranges | at least 45 | 58.605 | deg | ss | met on the schematic |
 | Reference within 1% of its final value after the rail steps from 0 V to vdd (1 us edge) | at most 20 | 11.147 | us | ff | met on the schematic |
 | Loss model PCE at -15 dBm against the extracted transistors, \|difference\| in percentage points | at most 3 | 1.5311 | pp | ss | met |
 | Differential S11 at 920 MHz and -15 dBm, typical corner, extracted | at most -10 | -23.59 | dB | tt | met (stretch) |
@@ -89,8 +88,8 @@ stands in signoff/pending. The loss model met model_pce at every corner.
 | Largest projected final move of a photocell or gate node, -16 dBm bench, slow process at 70 C | at most 5 | 0.87183 | mV | ss temp=70 | met |
 | Largest projected final move of a photocell or gate node, -5 dBm bench | at most 5 | 1.1186 | mV | tt | met |
 | Largest projected final move of a photocell or gate node, -5 dBm bench, fast process at 0 C | at most 5 | 0.41164 | mV | ff temp=0 | met |
-| Largest projected final move of a photocell or gate node, 0 dBm bench | at most 5 |  | mV |  | not measured |
-| Divider tap t_lim less vref, averaged over the measured window, 0 dBm bench; holds the rail figures to the limiter's own balance | at least -5, at most 5 |  | mV |  | not measured |
+| Largest projected final move of a photocell or gate node, 0 dBm bench | at most 5 | 1.7896 | mV | ss | met on the schematic |
+| Divider tap t_lim less vref, averaged over the measured window, 0 dBm bench; holds the rail figures to the limiter's own balance | at least -5, at most 5 | 3.8092 | mV | ff | met on the schematic |
 | Gate DC offset from its bias node at the -15 and -5 dBm gate swings, bias -0.3 to 2.1 V, schematic | at most 20 | 12.422 | mV | ss | met |
 | Gate DC offset from its bias node, slow process at 70 C | at most 20 | 11.692 | mV | ss temp=70 | met |
 | Gate DC offset from its bias node, fast process at 0 C | at most 20 | 12.916 | mV | ff temp=0 | met |
@@ -111,9 +110,8 @@ stands in signoff/pending. The loss model met model_pce at every corner.
 | Power-good rising threshold, mean and 3 sigma over mismatch, every corner, schematic | at least 0.83, at most 1.07 | 0.85145 | V | ss, 3sigma of 30 samples | met on the schematic |
 | Reference within 1% of its final value after the rail step, every mismatch sample | at most 20 | 19.968 | us | ss sample 23 | met on the schematic |
 
-signoff/rect_core.toml, run alone on the same clone after the CI run (`signoff run
-signoff/rect_core.toml`), ended SIGNOFF PASS: DRC clean, LVS matched, the planted layout fault
-caught, and its own row met on the extracted core.
+signoff/rect_core.toml ended SIGNOFF PASS in the same run: DRC clean, LVS matched, the planted
+layout fault caught, and its own row met on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|

@@ -61,7 +61,7 @@ Three rows missed at a crossing in that run.
 - clamp_gating fails at ff_low and ff_passives_high as it does at ff, because the diode stack's
   threshold falls with fast and hot transistors (doc/notes/limiter_clamp.md).
 
-limiter_pm misses at every corner and every crossing. These misses are listed in signoff/pending.
+With that first cut limiter_pm missed at every corner and every crossing (section 5 gives the present limiter).
 No mismatch samples were run at the crossings.
 
 ## 4 Second cut of the limiter
@@ -79,3 +79,24 @@ a call, on the schematic. The table gives each corner's own printed line.
 
 clamp_peak and clamp_gating now hold at every crossing, with 5 mV of margin at ss_passives_low.
 lim_loop and the other blocks were not rerun at the crossings with these cells.
+
+## 5 Limiter loop at the crossings
+
+lim_loop was run at the four crossings with the limiter's second cut, the reference's present
+start-up and the bench of doc/notes/limiter_loop.md, section 8, with
+`signoff sim benches/crossings.toml lim_loop --corner C --samples 0`, one corner a call, on the
+schematic. The table gives each corner's own printed line. lim_loop holds its rail with its own
+Norton source and never uses {vdd}, so ss_high and ff_low repeat the ss and ff runs of
+limiter_loop.md, section 8, figure for figure.
+
+| Figure | ss_high | ff_low | ss_passives_low | ff_passives_high | Limit |
+|---|---|---|---|---|---|
+| pm_deg | 58.60 | 62.37 | 59.64 | 60.74 | at least 45 |
+| worst point | 5 pF, 1 mA | 5 pF, 1 mA | 1 uF, 0.050 uA | 5 pF, 1 mA | |
+| lowest DC loop gain of the grid | 42.1 | 0.0046 | 42.9 | 0.0058 | |
+| bad_points | 0 | 0 | 0 | 0 | |
+| limiter_iq_na | 1.34 | 15.28 | 1.79 | 14.43 | at most 30, tt alone |
+
+limiter_pm holds at every crossing. No transient fallback was taken in these runs (their logs hold
+no "Transient op" line).
+

@@ -1,9 +1,16 @@
 # Run times
 
-The CI run of commit 9046208 on a clean clone (2026-12-25, `bash .ci/run`, empty HOME) took
-46.3 minutes of wall time and 320 CPU minutes, over the 30-minute aim. Up to five other ngspice runs
-of the same session shared the machine for most of it, so the run was not timed alone; the table
-below is from the earlier run.
+The CI run of commit c917523 on a clean clone (2026-12-25, `bash .ci/run`, empty HOME) took
+46.7 minutes of wall time and 318 CPU minutes, over the 30-minute aim. Four lim_loop runs of the
+same session (one per range crossing) shared the machine for its first 20 minutes. The run folders'
+file times (deck written to log last written) give the long runs: rail_0dbm 22.9, 23.9 and 24.5
+minutes at tt, ss and ff, rail_step 19.9, 19.3 and 16.7 minutes, main 7.9, 8.5 and 7.2 minutes
+and lim_loop 8.5, 7.5 and 4.6 minutes, against 9.4, 7.1, 13.1 and 1.6 minutes for the longest run
+of each in the table below. In the CI run of commit 9046208 (46.3 minutes, with other runs on the
+machine) the same folders give rail_0dbm 20.7, 17.8 and 22.9 minutes, rail_step 19.1, 18.9 and
+16.4 minutes and lim_loop 18.2, 16.0 and 17.4 minutes. So rail_0dbm and rail_step have been slower
+since the reference's present start-up landed (commit fce0be2), for a cause not run down, and
+lim_loop's operating-point fix (doc/notes/limiter_loop.md, section 8) made it faster.
 
 The whole CI run of commit ad3a03d on a clean clone (2026-12-24, `bash .ci/run` on this 8-core
 machine, empty HOME) took 22.6 minutes of wall time, within the 30-minute aim, and about 156 CPU
