@@ -187,6 +187,8 @@ let pm_ishunt_ua = 0
 let pm_fc_hz = 0
 let pm_rnorton_k = 0
 let pm_points = 0
+let ac_runs = 0
+let op_runs = 0
 let loop_dc_min = 1e30
 let ishunt_min_ua = 1e6
 let ishunt_max_ua = 0
@@ -214,6 +216,7 @@ while k < 14
     let inew = inew + itarget - op1.i(vlimv)
     let ishunt = op1.i(vlimv)
     let vpoint = op1.v(railv)
+    let op_runs = op_runs + 1 + 0*op1.v(railv)
     destroy all
     let pass = pass + 1
   end
@@ -269,6 +272,7 @@ while k < 14
     end
 
     setplot const
+    let ac_runs = ac_runs + 1 + 0*ac1.tdc
     if ac1.tdc < loop_dc_min
       let loop_dc_min = ac1.tdc
     end
@@ -293,18 +297,36 @@ let vrail_onset_v = vonset
 print limiter_iq_na limiter_i1v6_na vrail_onset_v
 print ishunt_min_ua ishunt_max_ua loop_dc_min
 
-* A loop gain at DC that is not positive at any grid point means that
-* another loop is closed through the gate, so no margin of this grid is
-* valid. pm_deg is then not printed and the row fails as unmeasured.
-print bad_points
-if bad_points > 0
-  let loop_dc_min = -1
-  echo "operating points off the regulating rail: $&bad_points"
+* pm_deg is printed only from a whole grid: every point on the regulating
+* rail, an operating point from every pass, a loop gain from every AC run, at least one unity crossing, and a
+* positive loop gain at DC everywhere. A loop gain at DC that is not
+* positive means that another loop is closed through the gate, so no
+* margin of this grid is valid. Otherwise the row fails as unmeasured.
+print bad_points op_runs ac_runs
+let grid_ok = 1
+if op_runs < 56
+  echo "operating points not found: $&op_runs of 56 grid passes gave one"
+  let grid_ok = 0
 end
-if loop_dc_min > 0
+if bad_points > 0
+  echo "operating points off the regulating rail: $&bad_points"
+  let grid_ok = 0
+end
+if ac_runs < 238
+  echo "AC runs without a loop gain: $&ac_runs of 238 gave one"
+  let grid_ok = 0
+end
+if pm_points < 1
+  echo "no unity crossing on the grid"
+  let grid_ok = 0
+end
+if loop_dc_min <= 0
+  echo "loop gain at DC not positive: $&loop_dc_min"
+  let grid_ok = 0
+end
+if grid_ok > 0
   print pm_deg pm_loop_dc pm_crail_pf pm_ishunt_ua pm_fc_hz pm_rnorton_k pm_points
 else
-  echo "loop gain at DC not positive: $&loop_dc_min"
   print pm_loop_dc pm_crail_pf pm_ishunt_ua pm_points
 end
 .endc

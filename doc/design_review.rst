@@ -10,8 +10,9 @@ later for the cases of section 2. Each finding below is a failing case worked th
 architecture, the change it caused, and the test or run that covers it. The last column says what
 the landing named in each section's introduction ran and what it showed, from the schematic of the
 control blocks and, where a bench instantiates rect_core and the row says so, its extracted layout.
-The rows of sections 1 to 3 were last brought up to date before the control blocks' second cut;
-sections 4 and 5 give that cut's runs.
+Sections 1 to 3 give the CI run of commit c917523 on a clean clone (2026-12-25), each figure read
+from its own corner's run log, unless a row names another run or says that it was not rerun.
+Sections 4 and 5 give the runs named in their rows.
 
 The first table lists the findings of the first review.
 
@@ -32,16 +33,20 @@ The first table lists the findings of the first review.
      - Rows at ss and 70 C (pce_m15, rail_m16, rise_m10) and at ff and 0 C (pce_m5), with drift
        rows.
      - those rows in CI
-     - Run. At ss and 70 C: pce_m15 21.5%, rail_m16 2.02 V, rise_m10 0.74 us; at ff and
-       0 C: pce_m5 35.2%, all met. rail_m16_ss_hot_drift reads 1.04% and is pending.
+     - Run (CI run of c917523, extracted core): at ss and 70 C pce_m15 gives 24.21%, rail_m16
+       2.345 V and rise_m10 0.763 us, and at ff and 0 C pce_m5 gives 34.07%, all met. The drift rows
+       read 0.476% and 0.339% on pce_m15 and rail_m16 at ss and 70 C and 0.017% on pce_m5 at ff and
+       0 C (met).
    * - 2
      - A single diode-connected isolator rectifies the gate swing and shifts the gate DC by
        80 to 240 mV.
      - blocks pce_m15, pce_m5
      - Anti-parallel pair of long diode-connected PMOS in one nwell tied to the bias node.
      - isolator bench at every corner and both crossings, offset at most 20 mV
-     - Run: worst offset 12.9 mV over tt, ss, ff, ss at 70 C and ff at 0 C; leakage 0.0001 pA
-       at tt once the isolator's well is a junction capacitance (doc/notes/simulator.md).
+     - Run (CI run of c917523, schematic): the largest offset is 9.99, 12.42 and 7.91 mV at tt, ss
+       and ff, 11.69 mV at ss and 70 C and 12.92 mV at ff and 0 C (met). The leakage is 1.0e-4 pA at
+       tt, with the well's junction to the substrate left out of the schematic
+       (doc/notes/simulator.md).
    * - 3
      - The steady-state benches could neither find nor check the bias nodes, whose time constants
        are milliseconds.
@@ -50,8 +55,9 @@ The first table lists the findings of the first review.
        to the shift that nulls its isolator current, found from the isolator's I-V table and the
        gate waveform; bias_residual_mv is held to 5 mV.
      - rows \*_residual; pce_m15 started 30 mV off
-     - Rows run and miss (2.4 to 151 mV), so they are pending. tests/test_steady.py checks the
-       figures on a synthetic core with known answers. The 30 mV start test was not run.
+     - Run (CI run of c917523, extracted core): every residual row is met, the worst being 1.80 mV
+       on rail_m16 at ss. tests/test_steady.py passed in the same run. pce_m15 started 30 mV off was
+       not rerun in this landing (doc/notes/steady_state.md, ``signoff sim`` runs at tt).
    * - 4
      - At RF on the bias networks could not follow the stage levels, and a start from 0 V could
        stall.
@@ -59,67 +65,78 @@ The first table lists the findings of the first review.
      - Hold capacitor on every photocell, each Cg returned to the opposite internal node, RF on
        from the standby state.
      - rise_m10 and main from standby, printing the worst gate-bias error at 1 us
-     - Run: rise_m10 0.61 to 0.74 us at every corner, printing gate_bias_err_mv; main passes
-       1.1 V on vsw 2.1 to 2.8 us after RF on at every corner.
+     - Run (CI run of c917523, extracted core): rise_m10 crosses at 0.632, 0.674 and 0.666 us at tt,
+       ss and ff with gate_bias_err_mv at 151.7, 261.5 and 34.7 mV, and at 0.763 us with 119.2 mV at
+       ss and 70 C. main, with the schematic control blocks, passes 1.1 V on vsw 3.79, 4.19 and
+       3.42 us after RF on at tt, ss and ff.
    * - 5
      - Nothing carried "reference valid", so an OTA with tail current and a low vref pulls the
        rail down.
      - blocks function
      - ref_beta has ref_ok, which gates the precise limiter loop and pg.
      - main printing t_ref_ok_us and t_pg_us; clamp_step printing the shunt current before ref_ok
-     - Run: ref_ok 1.4 us after RF on at tt (main). With ref_ok held low the shunt carries
-       0.03 uA at tt and ss but 147 uA at ff (clamp_gating, pending).
+     - Run (CI run of c917523): ref_ok comes 0.99, 1.23 and 0.81 us after RF on at tt, ss and ff
+       (main, extracted core with schematic control blocks). With ref_ok held low the shunt carries
+       0.032, 0.035 and 0.037 uA at tt, ss and ff (clamp_step, schematic, clamp_gating met).
    * - 6
      - The limiter was off for microseconds after RF on, and the rail passes 1.9 V.
      - overstress
      - Coarse clamp without the reference; rows rail_peak and rail_step_peak.
      - main and rail_step at every corner
-     - Run: main's rail peak is 1.30 to 1.67 V up to 0.5 us after the switch closes, before the
-       limiter regulates. rail_0dbm peaks at 1.53 V (met); rail_step reaches 1.92 V at ss and
-       misses (pending).
+     - Run (CI run of c917523, extracted core with schematic control blocks): main's rail peaks at
+       1.33, 1.46 and 1.29 V and rail_0dbm's at 1.650, 1.675 and 1.635 V at tt, ss and ff (met).
+       rail_step peaks at 1.851 V at tt and 1.893 V at ss (met) and gives no value at ff, where its
+       step from -15 dBm stops with a time step too small at 0.61 us (pending, rail_step_peak).
    * - 7
      - The precise loop's two poles cross between the on-chip smoothing and 1 uF, where the phase
        margin falls below 25 degrees.
      - blocks limiter_pm
      - Lead RC from the rail to the shunt gate inside the limiter; lim_loop grids 17 rail
-       capacitances and 10 shunt currents.
+       capacitances and 14 shunt currents.
      - lim_loop at every corner, at least 45 degrees
-     - Run: 49.9 to 62.2 degrees (met; the 60-degree aim is missed at tt and ff).
+     - Run (CI run of c917523, schematic): 60.18, 58.60 and 62.37 degrees at tt, ss and ff, worst
+       at 5 pF and 1 mA at each (met). The 60-degree aim is missed at ss.
    * - 8
      - pg_rise and pg_hyst could not run at corners with different vdd.
      - blocks pg rows
      - The rows give the reason that the rail is the bench's own sweep.
      - pg_dc at three corners and 30 samples
-     - Run: rising threshold 0.84 to 1.03 V (met); hysteresis misses at two ss samples, where pg
-       bounces as the load switch closes (pending).
+     - Run (CI run of c917523, schematic, 30 samples a corner): the rising threshold spans 0.877
+       to 0.982 V at tt, 0.867 to 0.997 V at ss and 0.882 to 0.971 V at ff, and the hysteresis 108.6
+       to 117.1, 117.5 to 123.6 and 103.9 to 115.7 mV at tt, ss and ff (met).
    * - 9
      - A photocell entered in the wrong units shows about 0.7 V.
      - blocks every RF row
      - Photocells are entered as area=49 perim=28 rs_int=0.
      - pv bench at three corners; schematic against extracted within 5 mV
-     - Run: 242 mV at tt, 361 mV at ss, 57 mV at ff (pv bench, schematic cell). Magic's extracted
-       photocells lose rs_int=0, which layout/pex_diodes.py restores (a tool item in pending). The
-       extracted core's photocells hold 0.2 mV of their open-circuit voltage in every steady
-       bench; the 5 mV comparison of the pv bench itself was not run on the extracted cell.
+     - Run (CI run of c917523, pv bench, schematic cell): 242.9, 361.9 and 57.2 mV at tt, ss and
+       ff (met). layout/pex_diodes.py restored rs_int=0 on the 8 extracted photocells, whose
+       distance from their open-circuit voltage in the steady benches, at most 0.21 mV (rail_0dbm at
+       ff), cannot fail (pending, pv_residual_net). The 5 mV comparison of the pv bench itself is
+       not run on the extracted cell.
    * - 10
      - The power-good budget had no line for the reference's own mismatch.
      - blocks pg_rise
      - Mirror units of 2/4 um with 6.8 MOhm source resistors, NMOS units of 10 um2,
        temperature-corrected vref (doc/notes/ref_beta.md).
      - pg_dc with 30 samples at three corners, printing vref
-     - Run: vref sigma 10.0, 11.8 and 8.9 mV at tt, ss and ff, still over the 8 mV at 3 sigma of
-       the budget; the rising threshold holds at 3 sigma (pg_rise_3sigma).
+     - Run (CI run of c917523, schematic, 30 samples a corner): vref sigma 10.1, 11.9 and 8.8 mV at
+       tt, ss and ff, still over the 8 mV at 3 sigma of the budget. The rising threshold's mean less
+       3 sigma is 0.861, 0.851 and 0.866 V at tt, ss and ff (pg_rise_3sigma met).
    * - 11
      - CPU time of the whole-chain run.
      - degrades margin
      - main stops 0.5 us after its event, capped at 22 us.
      - run times from the first full sign-off run
-     - See doc/notes/run_times.md.
+     - The CI run of c917523 took 46.7 minutes of wall time and 318 CPU minutes, over the 30-minute
+       aim. Its longest runs were rail_0dbm's, 22.9, 23.9 and 24.5 minutes at tt, ss and ff
+       (doc/notes/run_times.md).
 
 2. Cases of the second review
 =============================
 
-The second table lists the cases found later, with the run each needed.
+The second table lists the cases found later, with the run each needed. Its last column gives the
+CI run of commit c917523.
 
 .. list-table::
    :header-rows: 1
@@ -139,30 +156,34 @@ The second table lists the cases found later, with the run each needed.
        state is stable at DC.
      - ref_slow (100 ms ramp) and ref_dip (dip to 0.3 V for 20 us) at every corner, rows
        ref_slow_vref, ref_slow_ok and ref_dip_recover
-     - Run. The reference restarts in both cases at every corner. The dip recovery takes 15.6 us
-       at tt and ff and 41 us at ss, against its 20 us row (pending).
+     - Run (CI run of c917523, schematic): the reference restarts in both cases at every corner.
+       After the 100 ms ramp vref is at most 0.0003% (ss) from its settled value and ref_ok reads
+       1.199, 0.800 and 1.898 V at tt, ss and ff (met). The dip recovery takes 10.8, 21.6 and
+       12.3 us at tt, ss and ff and misses its 20 us row at ss (pending, ref_dip_recover).
    * - R2
      - A conversion row can pass on a gate bias that is not the steady state.
      - blocks conversion rows
      - Every steady-state bench prints bias_residual_mv, held by rows of their own to 5 mV.
      - rows \*_residual
-     - Run; they miss and stand in the pending list, so no conversion figure is taken as signed
-       off.
+     - Run (CI run of c917523, extracted core): every residual row is met, the worst being 1.80 mV
+       on rail_m16 at ss, and none stands in the pending list.
    * - R3
      - A 20 ns clamp cannot hold 1.9 V on a 0 dBm step with the on-chip smoothing alone.
      - overstress
      - Clamp sized from the step slope; rail_step held to 1.9 V at every corner.
      - rail_step and clamp_step rows
-     - Run: clamp_step peaks at 1.58 to 1.87 V (met); rail_step peaks at 1.40 to 1.92 V and
-       misses at ss (pending).
+     - Run (CI run of c917523): clamp_step peaks at 1.857, 1.820 and 1.741 V at tt, ss and ff
+       (schematic, met). rail_step peaks at 1.851 V at tt and 1.893 V at ss (extracted core, met)
+       and gives no value at ff (pending, rail_step_peak).
    * - R4
      - pg_ramp could time the switch from its own late decision.
      - blocks pg_switch
      - pg_ramp measures from the ramp's crossing of the static threshold that a quasi-static sweep
        of the same circuit finds in the same deck.
      - pg_ramp; a delayed comparator in a scratch copy
-     - Run: t_close_us 4.8 to 6.2 us. On the first-cut reference, a 0.3 pF load added to the
-       comparator's first stage in a scratch copy raised t_close_us from 13.8 to 25.4 us at tt.
+     - Run (CI run of c917523, schematic): t_close_us 5.78, 7.02 and 4.67 us at tt, ss and ff
+       (met). The delayed comparator was last tried in a scratch copy on the first-cut reference and
+       was not rerun in this landing.
 
 3. Cases of the review of the first landing
 ===========================================
@@ -171,7 +192,8 @@ The third table lists the findings of the review of the first landing (design-re
 numbers 12 to 20) and the runs held over from the first review. Its last column gives what this
 landing ran and what it showed. Figures are from the extracted core for every bench that
 instantiates rect_core, and from the schematic for the control blocks, each read from its own
-corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`` run.
+corner's run log of the CI run of commit c917523 (2026-12-25) unless a row names another run or
+says that it was not rerun in this landing.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +210,11 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
      - misleads every reader
      - Each figure is read from its own corner's run log.
      - signoff/pending checked line by line against the run's logs
-     - Done for the rows of this landing; every pending figure names its corner.
+     - The two row misses of signoff/pending, rail_step_peak (no value at ff, 1.851 V at tt and
+       1.893 V at ss) and ref_dip_recover (21.6, 10.8 and 12.3 us at ss, tt and ff), agree with
+       their corners' run logs. lim_dc's thirty samples, which mismatch_conversion gives at every
+       corner, ran at tt alone because the lim_dc_rail row named no corners. The row now names tt,
+       ss and ff (finding 3, 8).
    * - 13
      - The gate-bias estimate could not converge (151 mV at ss, 201 mV at -25 dBm).
      - blocks every conversion row
@@ -196,55 +222,61 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
        to their isolator equilibrium, released 0.2 us before the window, with reltol 1e-5
        (doc/notes/steady_state.md).
      - rows \*_residual and \*_drift; tests/test_steady.py, with a start 30 mV off
-     - Run in the CI run of 2026-12-23: every residual row is met (worst 1.80 mV, rail_m16 at ss)
-       and every drift row (worst 0.62%, pce_m5 at ss), on the extracted core. The 30 mV start
-       lands within 1 mV of the known equilibrium of a synthetic core. pce_m15 on the extracted core
-       started 30 mV off gives 38.263% against 38.253% at tt (doc/notes/steady_state.md).
+     - Run (CI run of c917523, extracted core): every residual row is met (worst 1.80 mV, rail_m16
+       at ss) and every drift row (worst 0.62%, pce_m5 at ss). tests/test_steady.py passed in the
+       same run, with the synthetic core's gates landing within 1 mV of their known equilibrium from
+       a start 30 mV off. pce_m15 on the extracted core started 30 mV off was not rerun in this
+       landing (38.263% against 38.253% at tt in the ``signoff sim`` runs of
+       doc/notes/steady_state.md).
    * - 14
      - Rectifier NMOS bulks on vss undo the photocell through the body effect.
      - degrades margin
      - Bulk on the stage input, in deep-nwell pockets that the layout draws.
      - note with both variants' figures
-     - doc/notes/nmos_bulk.md (``signoff sim`` runs, schematic): 3 to 5 points more PCE at every
-       corner run; with the bulk on vss the converged procedure did not reach a steady state at tt.
+     - Not rerun in this landing. In doc/notes/nmos_bulk.md (``signoff sim`` runs, schematic core,
+       earlier steady-state procedure) the bulk on vin gives pce_m15 4.0, 4.7 and 2.9 points more at
+       tt, ss and ss at 70 C, and with the bulk on vss the converged procedure did not reach a
+       steady state at tt.
    * - 15
      - The rail passed 1.9 V after the hand-over (2.07 V at ff) while vref overshot.
      - overstress
      - Limiter anti-windup and over-limit paths made faster; chain_settle bench from Norton fits.
      - chain_settle rows
-     - Run: rail peak 1.67, 1.88 and 1.61 V at tt, ss and ff (met); vref error from 20 us on 1.59,
-       2.28 and 2.02% (missed at ss and ff, pending). The error comes from the rail, which still
-       walks up at 12 to 20 mV/us after the limiter's hand-over, while gp's capacitance lags it
-       (doc/notes/ref_beta.md, section 5). Four limiter changes that shorten the walk raised the
-       rail peak past 1.9 V at ss and were not kept (doc/notes/limiter_clamp.md).
+     - Run (CI run of c917523, schematic control blocks on the rectifier's Norton fits): rail peak
+       1.794, 1.814 and 1.504 V and vref error from 20 us on 1.44, 0.19 and 0.07% at tt, ss and ff
+       (both rows met). The earlier misses came with the former start-up of the reference
+       (doc/notes/ref_beta.md, section 5).
    * - 16
      - pg bounced when the switch closed.
      - blocks pg_hyst
      - The switch gate is slew-limited and pgcomp has a Schmitt output. The two ss misses were in
        fact ref_ok's edges on samples with a low vref (doc/notes/pgcomp.md).
      - pg_hyst at every sample
-     - Run: 106 to 123 mV over 30 samples at each corner (met).
+     - Run (CI run of c917523, schematic, 30 samples a corner): 108.6 to 117.1 mV at tt, 117.5 to
+       123.6 mV at ss and 103.9 to 115.7 mV at ff (met).
    * - 17
      - No mismatch margin on the power-good threshold.
      - blocks pg_rise
      - Source-degenerated reference mirrors; vref sigma 10.0, 11.8 and 8.9 mV at tt, ss and ff.
      - pg_rise_3sigma, 30 samples, every corner
-     - Run: 0.863, 0.855 and 0.863 V at tt, ss and ff (met). The 8 mV at 3 sigma of the budget is
-       still not reached.
+     - Run (CI run of c917523, schematic): 0.861, 0.851 and 0.866 V at tt, ss and ff (met), with
+       vref sigma 10.1, 11.9 and 8.8 mV. The 8 mV at 3 sigma of the budget is still not reached.
    * - 18
      - rail_step never stepped from a regulated rail.
      - blocks the rail range
      - A step from the -15 dBm fit to the 0 dBm fit after 20 us of regulation in chain_settle.
      - chain_step_peak
-     - Run: 1.30, 1.50 and 0.96 V at tt, ss and ff (met). rail_step's standby cases stay pending.
+     - Run (CI run of c917523, schematic control blocks on the Norton fits): 1.627, 1.668 and
+       1.361 V at tt, ss and ff (met). rail_step peaks at 1.851 V at tt and 1.893 V at ss on the
+       extracted core (met) and gives no value at ff (pending, rail_step_peak).
    * - 19
      - lim_loop fed the rail from 10 kOhm at every point.
      - limiter_pm can pass on the wrong plant
-     - The Norton resistance follows the rectifier's output (a fitted law, 175 to 615 kOhm), grid
-       from 0.1 uA.
+     - The Norton resistance follows the rectifier's output (a fitted law, 106 kOhm at 1 mA to
+       830 kOhm at 0.05 uA), grid from 0.05 uA.
      - lim_loop at every corner
-     - Run: 22.8, 23.7 and 22.6 degrees at tt, ss and ff, missed (pending). The worst point is
-       1 uF at 0.46 to 1 uA.
+     - Run (CI run of c917523, schematic): 60.18, 58.60 and 62.37 degrees at tt, ss and ff (met).
+       The worst point is 5 pF and 1 mA at each corner, where the law gives 106 kOhm.
    * - 20
      - rail_0dbm read the rail while the precise loop was far from balance.
      - overstates margin
@@ -252,17 +284,20 @@ corner's run log of the CI run of 2026-12-23 unless a row names a ``signoff sim`
        sits after a 300 ms power-up on a Norton source with the RF off
        (doc/notes/limiter_balance.md).
      - rail_0dbm_balance, t_lim - vref over the window within 5 mV
-     - Run: t_lim - vref 3.10, 3.24 and 2.95 mV at tt, ss and ff, and rail_0dbm 1.653, 1.679 and
-       1.623 V, every rail_0dbm row met.
+     - Run (CI run of c917523, extracted core with schematic limiter): t_lim - vref 1.99, 2.22 and
+       3.81 mV and rail_0dbm 1.650, 1.675 and 1.635 V at tt, ss and ff. Every rail_0dbm row is met.
    * - 3, 8
      - Held over: pce_m15 started 30 mV off, range crossings, mismatch on start-up and limiter.
      - 
      - 
      - make crossings, samples on ref_start and lim_dc
-     - ref_start runs with 30 samples at every corner (ref_start_mismatch misses at ss, pending).
-       lim_dc now starts from 0 V and holds 1.9 V in every sample at tt, ss and ff. ``make
-       crossings`` ran (doc/notes/crossings.md): ref_start and clamp_step miss at some crossings and
-       are listed in pending. The 30 mV start on the real core is run (finding 13).
+     - Run (CI run of c917523, schematic): the worst of ref_start's 30 samples is 13.24, 19.97 and
+       12.67 us at tt, ss and ff (sample 23 at each, ref_start_mismatch met). lim_dc ran its 30
+       samples at tt alone, with a worst rail of 1.714 V (sample 10, met); ``signoff sim
+       signoff/sagharvest.toml lim_dc --corner ss,ff --samples 30`` gives at most 1.651 V (ss
+       sample 16, met), and the row now runs at all three corners. ``make crossings`` and the 30 mV
+       start on the extracted core were not rerun in this landing (doc/notes/crossings.md and
+       finding 13).
 
 4. Cases of the review of the drawn core
 ========================================

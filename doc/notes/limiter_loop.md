@@ -350,7 +350,17 @@ Fix, in benches/lim_loop.sp only (the cells are unchanged):
    operating point of the deck at tt) removed it; guesses for the drive's main nodes alone, or for
    its stacks alone, did not.
 4. The deck counts every onset or grid point whose final rail lies outside 1.4 to 1.9 V
-   (bad_points) and then prints no margin.
+   (bad_points), the grid passes that gave an operating point (op_runs, 56 of 56) and the AC runs
+   that gave a loop gain (ac_runs, 238 of 238). It prints pm_deg only when no point is off the
+   rail, every pass and every AC run gave its result, at least one point has a unity crossing and
+   the loop gain at DC is positive everywhere.
+
+tests/test_lim_loop.py runs the bench's own control section on a linear stand-in of the two loop
+copies (tests/cases/lim_loop_known.sp: a transconductance shunt, an integrating drive with a lead
+capacitor from the rail) and compares the printed margin, its grid point and the lowest DC loop gain
+with the closed form. Three stand-ins put the worst point at 1 uF and at 5 pF, and a factor of 2 in
+the drive moves the margin by 10 degrees against the test's 1.5. A positive-feedback drive, a rail
+held off the limit and a missing current probe each leave pm_deg unprinted.
 
 Results, `signoff sim signoff/sagharvest.toml lim_loop --corner C`, schematic, each corner from its
 own run log:
