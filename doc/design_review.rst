@@ -347,8 +347,9 @@ built yet, and each stands in signoff/pending under the key named.
        ref_start and ref_dip load vref and nbias through the limiter and comparator
        (doc/notes/ref_beta.md, section 4).
      - ref_start with 30 samples, ref_dip, make crossings
-     - Run (CI run of 9046208, schematic): ref_start 8.7, 10.9 and 11.1 us at tt, ss and ff, 20.0 us
-       worst of 90 samples (ss sample 23), met at four crossings; ref_dip 21.6 us at ss, pending.
+     - Run (CI run of c917523, schematic): ref_start 8.7, 10.9 and 11.1 us at tt, ss and ff and
+       20.0 us at worst over 90 samples (ss sample 23), met. ref_dip takes 10.8, 21.6 and 12.3 us
+       and misses at ss (pending). ref_start is met at the four crossings (doc/notes/crossings.md).
    * - 24
      - The coarse clamp's diode stack spanned 1.33 to 1.87 V over the corners: 147 uA before ref_ok
        at ff and 2.007 V at ss_passives_low.
