@@ -321,13 +321,13 @@ bench to take its extracted halves.
 
 ## 8 Operating points that ngspice did not find
 
-Cause, from scratch copies of the tt and ss decks of the run above, with each point's operating
-point printed for both copies of the loop:
+Cause, from scratch copies of the tt and ss decks of the CI run of commit 9046208, with each
+point's operating point printed for both copies of the loop:
 
 - At tt the 1 mA point failed the direct Newton iteration, both gmin homotopies and source stepping.
   ngspice then fell back on its default transient operating point (10 us from 0 V) and took its
-  unsettled end state: rail 0.47 V, shunt 14 nA, at the 1 mA target. 21 of the run's operating
-  points at tt and 3 at ss came from that fallback. Its end state depends on the rail capacitance
+  unsettled end state: rail 0.47 V, shunt 14 nA, at the 1 mA target. 21 operating points at tt
+  and 3 at ss in that run's logs came from that fallback. Its end state depends on the rail capacitance
   of the preceding AC run, which is why the same point gave different DC loop gains from one
   capacitance to the next. At ss the search for the 1.08 uA point ended with the rail at -0.90 V and the
   later passes of that point went on from there.
@@ -335,14 +335,14 @@ point printed for both copies of the loop:
   converged (true gmin stepping); with either half of that input it also did; with the fill sources
   removed it did not. So the search fails on the loop that the enable closes through fill, ref_ok,
   the limiter's hand-over and the rail, not on the fill itself. KLU instead of Sparse, a gmin of
-  1e-12 or 1e-13, or more gmin or source steps each moved which points failed (the KLU run still
-  failed 37 points at tt).
+  1e-12 or 1e-13, or more gmin or source steps each moved which points failed (with KLU, 37
+  operating points of the tt run still failed).
 
 Fix, in benches/lim_loop.sp only (the cells are unchanged):
 
 1. The drive's ref_ok input is tied to its own supply. Every point is taken with the reference
-   valid, where ref_ok sits at the rail through the NOR's PMOS stack, so the bench's small-signal
-   circuit is the same; the reference's ref_ok output is left unloaded.
+   valid, where ref_ok sits at the rail through the NOR's PMOS stack, so the bench's circuit
+   differs only by that stack's on-resistance. The reference's ref_ok output is left unloaded.
 2. `optran 1 1 1 0 0 0` turns the transient fallback off, so a point whose operating point is not
    found ends in an ngspice error, which signoff reports as a run with no value.
 3. With (1) and (2) the onset point at tt settled on a false state with every node negative (rail
