@@ -298,10 +298,11 @@ print limiter_iq_na limiter_i1v6_na vrail_onset_v
 print ishunt_min_ua ishunt_max_ua loop_dc_min
 
 * pm_deg is printed only from a whole grid: every point on the regulating
-* rail, an operating point from every pass, a loop gain from every AC run, at least one unity crossing, and a
-* positive loop gain at DC everywhere. A loop gain at DC that is not
-* positive means that another loop is closed through the gate, so no
-* margin of this grid is valid. Otherwise the row fails as unmeasured.
+* rail, an operating point from every pass, a loop gain from every AC run,
+* at least one unity crossing, and a positive loop gain at DC everywhere. A
+* loop gain at DC that is not positive means that another loop is closed
+* through the gate, so no margin of this grid is valid. Otherwise the row
+* fails as unmeasured.
 print bad_points op_runs ac_runs
 let grid_ok = 1
 if op_runs < 56
