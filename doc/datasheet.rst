@@ -211,6 +211,13 @@ and each stands in signoff/pending (section 11). The model_pce row was met at ev
 signoff/rect_core.toml ended SIGNOFF PASS: DRC found no violation, LVS matched, and the planted
 layout fault (missing_cross_via) was caught by LVS.
 
+The rail exceeds 1.9 V at 0 dBm after an RF dropout at fast process and 0 C. After a 4 us carrier
+dropout it peaks at 1.947 V at ff and 0 C, against 1.816 V at tt and 1.563 V at ss, in ``signoff sim
+signoff/sagharvest.toml rail_dropout --corner tt,ss`` and ``--corner ff --at temp=0`` on the present
+cells (extracted core, schematic control blocks), a run made after the sign-off run above. The rows
+rail_dropout_peak and rail_dropout_peak_ff_cold hold it, and the miss stands in signoff/pending
+(section 11).
+
 6. Typical curves
 =================
 
@@ -499,8 +506,8 @@ signoff/sagharvest.toml.
 ==============
 
 The table lists what signoff/pending holds. Every miss of a row names its own corner's figure from
-the sign-off run of section 5. Besides these, the stretch row pce_m20 is missed (24.221% against
-25% at tt) and gates nothing.
+the sign-off run of section 5, and the rail_dropout row its figure from the run named there.
+Besides these, the stretch row pce_m20 is missed (24.221% against 25% at tt) and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -514,6 +521,16 @@ the sign-off run of section 5. Besides these, the stretch row pce_m20 is missed 
    * - ref_dip_recover
      - 21.6 us at ss (10.8 us at tt, 12.3 us at ff) against 20 us after a dip to 0.3 V
        (doc/notes/ref_beta.md).
+   * - rail_dropout_peak_ff_cold
+     - 1.947 V at ff and 0 C after a 4 us carrier dropout at 0 dBm (1.816 V at tt and 1.563 V at ss,
+       met). ref_ok falls on the return edge and the limiter runs its hand-over again
+       (doc/notes/rail_dropout.md). At ff and 70 C the run does not finish within signoff's
+       time-out (rail_dropout_ff_hot).
+   * - iq_start_margin, dropout_long, dropout_pg, start_0dbm
+     - iq and ref_start_mismatch hold by less than the spread that changes of the limiter's
+       hand-over give. Dropouts of 8 and 20 us overshoot 1.9 V on a Norton stand-in, pg opens the
+       switch for up to 1.5 us on the carrier's return, and pg rises only 10.8 us after RF on at
+       0 dBm and tt (doc/notes/rail_dropout.md).
    * - mismatch_conversion
      - No mismatch samples are run on main or the limiter's transient rows. rise_m10 has ten at ss
        in CI, lim_dc thirty at every corner, and pce_m15 ten at tt and ff in ``make mismatch``.

@@ -480,9 +480,32 @@ the selectable bias strength (design-review finding numbers 33 to 37).
      - chain_settle, clamp_step and main at every corner
      - See findings 24 and 25.
 
-6. Open points
+6. Case found after the reviews
+===============================
+
+The sixth table lists a failing case that a run after the reviews found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 24 16 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - This landing
+   * - D1
+     - A 4 us carrier dropout at 0 dBm re-runs the hand-over and leaves the rail near 1.94 V.
+     - overstress
+     - Not mended (doc/notes/rail_dropout.md).
+     - rail_dropout rows
+     - 1.947 V at ff and 0 C, missed (run z_b16, extracted core).
+
+7. Open points
 ==============
 
 rail_step still stops at ff with a time step too small on the extracted core. ref_dip misses at ss.
+The rail exceeds 1.9 V at 0 dBm after an RF dropout at fast process and 0 C (section 6).
 The switch leakage, the brown-out, the residual and model items of section 4 and the selectable bias
 strength are not built. Each of these stands in signoff/pending.

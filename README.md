@@ -50,6 +50,13 @@ planted circuit faults were caught, and the two misses, rail_step_peak (no value
 ref_dip_recover (21.6 us at ss), stand in signoff/pending. The PCE row at -20 dBm is a stretch row
 and gates nothing. The loss model met model_pce at every corner.
 
+The rows rail_dropout_peak and rail_dropout_peak_ff_cold came after that run and are not in the
+table. The rail exceeds 1.9 V at 0 dBm after an RF dropout at fast process and 0 C. After a 4 us
+carrier dropout it peaks at 1.947 V at ff and 0 C, against 1.816 V at tt and 1.563 V at ss, in
+`signoff sim signoff/sagharvest.toml rail_dropout --corner tt,ss` and `--corner ff --at temp=0` on
+the present cells (extracted core, schematic control blocks). The miss stands in signoff/pending,
+and doc/notes/rail_dropout.md gives its cause and the attempts to mend it.
+
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | PCE at -15 dBm into 200 kOhm, PV 1 W/m2, extracted core | at least 15 | 29.964 | % | ff | met |

@@ -12,6 +12,13 @@ machine) the same folders give rail_0dbm 20.7, 17.8 and 22.9 minutes, rail_step 
 since the reference's present start-up landed (commit fce0be2), for a cause not run down, and
 lim_loop's operating-point fix (doc/notes/limiter_loop.md, section 8) made it faster.
 
+rail_dropout came after those runs. In `signoff sim` at 16 points a carrier cycle, with up to five
+runs on the machine (run z_b16), it took 13.7 minutes at tt, 9.5 minutes at ss and 8.7 minutes at
+ff and 0 C, and the run at ff and 70 C had not finished after the 30-minute time-out, so that corner
+is not in its row (doc/notes/rail_dropout.md). Its three runs add about half an hour of CPU time to
+the CI run, and the tt run, which carries some 23 us of carrier because pg rises late there, is the
+longest.
+
 The whole CI run of commit ad3a03d on a clean clone (2026-12-24, `bash .ci/run` on this 8-core
 machine, empty HOME) took 22.6 minutes of wall time, within the 30-minute aim, and about 156 CPU
 minutes in its simulation runs, one ngspice thread a run. The unit tests (2.5 minutes) run beside
